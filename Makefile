@@ -1,0 +1,30 @@
+# One target a view. Everything lands under build/.
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
+CELLS := comparator16_latch comparator16_input_pair
+SIZES := spec/comparator16_cells.toml
+
+.PHONY: all netlist layout test signoff clean
+
+all: netlist layout
+
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice build/layout/%_params.tcl: $(SIZES) templates/*.j2 arnos/cells.py
+	arnos cells $(SIZES)
+
+layout: $(CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl build/layout/%_params.tcl
+	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1 || (tail -30 $*.magic.log; exit 1)
+	test -s $@
+
+test:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run signoff/comparator16.toml
+
+clean:
+	rm -rf build
