@@ -6,6 +6,7 @@ CELLS := comparator16_latch comparator16_input_pair
 SIZES := spec/comparator16_cells.toml
 
 .PHONY: all netlist layout test signoff clean
+.SECONDARY:
 
 all: netlist layout
 

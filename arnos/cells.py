@@ -11,8 +11,8 @@ TEMPLATES = ROOT / "templates"
 
 # device names of each cell, in the order the layout parameters list them
 DEVICES = {
-    "latch": ["tail", "input", "cross_p", "cross_n", "reset",
-              "inverter_p", "inverter_n", "nor_p", "nor_n"],
+    "latch": ["tail", "input", "cross_p", "cross_n", "reset", "inverter_p", "inverter_n",
+              "buffer_p", "buffer_n", "nand_p", "nand_n"],
     "input_pair": ["unit"],
 }
 TEMPLATE = {

@@ -94,8 +94,9 @@ Findings of the first review
        outputs low. A NAND SR latch after it loses the decision at every
        reset.
      - medium
-     - NOR SR latch after the PMOS StrongARM. See case L1 below for the
-       buffers placed between the two.
+     - An inverter on each StrongARM output before a NAND SR latch, the
+       second fix that the finding allows. Case L1 below shows why the NOR
+       latch was not kept.
      - Extracted latch at tt: decisions at +-1 mV and outputs complementary
        through the StrongARM reset (unit test). Later the cycle bench at
        ss_cold and ff_hot.
@@ -150,11 +151,15 @@ Cases of the second review
        discharge to a threshold of 0.3 vref ends after about 1.2 RC, while a
        VREF/2 step settles to half an LSB after ln(65536), about 11 RC. The
        track ratio then stays far below 1.0 unless the replica driver stops
-       being a copy or the fixture's drivers are oversized.
+       being a copy or the fixture's drivers are oversized. On the kit's
+       models at tt, a 10 x 10 um cap_mim_m3_1 discharged by a 2/0.5 um
+       nfet_g5v0d10v5 crosses 0.3 vref after 0.61 ns, while the same pair
+       settles a 2.5 V step to half an LSB after 2.20 ns, a ratio of 0.28.
      - high
      - The reset timer chains several identical replica discharges, their
-       number set from the settling that the resolution needs, and the DAC
-       fixture's drivers scale in proportion to their capacitors.
+       number set from the settling that the resolution needs (at least four
+       at the ratio above), and the DAC fixture's drivers scale in
+       proportion to their capacitors.
      - Cycle bench track_ratio at all six corners.
      - open (no reset timer yet); listed with replica_tracking in
        signoff/pending
@@ -177,9 +182,11 @@ Cases of the second review
      - open (no stage 1 with its tail yet); listed with arnos:sizer:equations
        in signoff/pending
 
-The source-gate figures of case S2 come from single-device ngspice operating
-points of pfet_g5v0d10v5 at ss and -40 C (gate at 2.25 V, drain at 0.5 V,
-150 uA), run while taking this case in.
+The figures of cases S1 and S2 come from the short ngspice runs in
+tests/test_review_cases.py (templates review_replica_discharge.sp.j2 and
+review_tail_headroom.sp.j2), which run in every CI. The S2 operating points
+are single pfet_g5v0d10v5 devices at ss and -40 C, with the gate at 2.25 V,
+the drain at 0.5 V and 150 uA.
 
 Findings from the cell simulations
 ----------------------------------
@@ -199,11 +206,15 @@ Findings from the cell simulations
        latch's state sets unequal loads on the two outputs while both rise
        together before regeneration. The schematic then decided a +-1 mV
        input in the wrong sense at tt 5.5 V, ff 125 C 5.5 V and ff -40 C
-       5.5 V, although the StrongARM alone resolved 0.1 mV at every one of
-       these corners.
+       5.5 V, although the StrongARM alone, with equal fixed loads, resolved
+       0.1 mV at each of these corners.
      - high
-     - Two inverters on each StrongARM output before the NOR SR latch. The
-       first sees the same load on both sides in every state.
-     - Extracted latch at tt, and the schematic at six supply and
-       temperature corners, at +-1 mV and +-0.3 mV.
+     - An inverter on each StrongARM output, feeding a NAND SR latch. The
+       StrongARM outputs then see two equal inverters in the same state,
+       whatever the latch holds. Both outputs of the reset StrongARM are
+       low, so both inverter outputs are high and the NAND latch holds. The schematic then resolves +-0.3 mV
+       at tt 5.0 V and 5.5 V, ss 4.5 V at -40 C and 125 C, and ff 5.5 V at
+       -40 C and 125 C, and +-0.1 mV at tt 5.0 V.
+     - Extracted latch at tt at +-1 mV (unit test), and the schematic runs
+       named here.
      - fixed

@@ -4,46 +4,51 @@ source comparator16_latch_params.tcl
 units internal
 snap internal
 set grid [magic::i2u 1]
-proc i {um} { expr {int(round($um / $::grid))} }
+proc um {value} { expr {int(round($value / $::grid))} }
 
 # Routing rules
-set pitch [i 0.56]
-set stub_hw [i 0.115]
-set track_hw [i 0.13]
-set drop_hw [i 0.165]
-set via1_hw [i 0.13]
-set via2_hw [i 0.14]
-set via_ext [i 0.05]
-set via3_ext [i 0.025]
-set m1_space [i 0.14]
-set cross_offset [i 0.6]
-set rail_hw [i 0.3]
-set ring_hw [i 0.145]
-set mcon_hw [i 0.085]
-set ptap_to_nwell [i 0.13]
+set pitch [um 0.56]
+set stub_hw [um 0.115]
+set track_hw [um 0.13]
+set drop_hw [um 0.165]
+set via1_hw [um 0.13]
+set via2_hw [um 0.14]
+set via_ext [um 0.05]
+set via3_ext [um 0.025]
+set m1_space [um 0.14]
+set cross_offset [um 0.7]
+set rail_hw [um 0.3]
+set ring_hw [um 0.145]
+set mcon_hw [um 0.085]
+set ptap_to_nwell [um 0.13]
 set ntap_space 0.40
 
 # Devices as {name kind size drain gate source}. Each pair lists the A side
-# device (left of the axis) first, then its mirror image on the B side.
+# device (left of the axis) first, then its mirror image on the B side, and
+# whether the A side device is flipped (drain on the right, towards the axis).
 set p_center {MTAIL pfet tail tail clkb vdd}
 set p_pairs {
     {{MINP pfet input pa inp tail}       {MINN pfet input pb inn tail}       0}
     {{MCPN pfet cross_p xn xp pa}        {MCPP pfet cross_p xp xn pb}        0}
-    {{MBPA pfet inverter_p xpb xp vdd}   {MBPB pfet inverter_p xnb xn vdd}   0}
-    {{MNPA1 pfet nor_p outp xpb vdd}     {MNPB1 pfet nor_p outn xnb vdd}     0}
-    {{MNPA2 pfet nor_p outp outn vdd}    {MNPB2 pfet nor_p outn outp vdd}    1}
+    {{MBPA pfet buffer_p xpb xp vdd}   {MBPB pfet buffer_p xnb xn vdd}   0}
+    {{MNPA1 pfet nand_p outp xpb vdd}     {MNPB1 pfet nand_p outn xnb vdd}     0}
+    {{MNPA2 pfet nand_p outp outn vdd}    {MNPB2 pfet nand_p outn outp vdd}    1}
 }
 set p_end {MIP pfet inverter_p clkb latch vdd}
 
 set n_pairs {
     {{MRPA nfet reset pa clkb vss}       {MRPB nfet reset pb clkb vss}       0}
+    {{MRXN nfet reset xn clkb vss}       {MRXP nfet reset xp clkb vss}       0}
     {{MCNN nfet cross_n xn xp vss}       {MCNP nfet cross_n xp xn vss}       0}
-    {{MRXN nfet reset xn clkb vss}       {MRXP nfet reset xp clkb vss}       1}
-    {{MBNA nfet inverter_n xpb xp vss}   {MBNB nfet inverter_n xnb xn vss}   0}
-    {{MNNA1 nfet nor_n nanda xpb vss}    {MNNB1 nfet nor_n nandb xnb vss}    0}
-    {{MNNA2 nfet nor_n outp outn nanda}  {MNNB2 nfet nor_n outn outp nandb}  0}
+    {{MBNA nfet buffer_n xpb xp vss}   {MBNB nfet buffer_n xnb xn vss}   0}
+    {{MNNA1 nfet nand_n nanda xpb vss}    {MNNB1 nfet nand_n nandb xnb vss}    0}
+    {{MNNA2 nfet nand_n outp outn nanda}  {MNNB2 nfet nand_n outn outp nandb}  0}
 }
 set n_end {MIN nfet inverter_n clkb latch vss}
+
+# Each net and its mirror image
+set mirror {pa pb xn xp xpb xnb outp outn nanda nandb inp inn}
+foreach {a b} $mirror { set twin($a) $b; set twin($b) $a }
 
 # Painting
 proc rect {layer x1 y1 x2 y2} {
@@ -279,6 +284,7 @@ proc half_width {center pairs} {
     return $width
 }
 
+# A top cell left in the folder by an earlier run would be loaded, not drawn
 if {[file exists $cell.mag]} { file delete $cell.mag }
 load $cell
 box values 0 0 0 0
@@ -302,19 +308,55 @@ proc extent {names key index op} {
     return [tcl::mathfunc::$op {*}$values]
 }
 
+# Channel plan
+#
+# The nets cross the axis in the channel between the rows, on metal 2 levels
+# counted from the PMOS row down. The level of a net may differ on the A side
+# (x < 0) and the B side.
+#
+# The cross-coupled nets must swap levels at the axis, and no crossing can be
+# its own mirror image. So xn and xp cross twice. In the first crossing xn
+# jogs on metal 2 and xp bridges it on metal 3; the second is the first turned
+# by 180 degrees about the middle of the band, with the nets exchanged. Each
+# net then carries one jog and one bridge in the same surroundings. Shields on
+# vdd and vss close the band off from the strobe above and the outputs below.
+# This matters because the latch as sized moves its threshold by about
+# 0.13 mV per aF of unbalanced load on xn, xp, pa or pb, and by 0.3 mV per aF
+# of unbalanced coupling from clkb.
+#
+# The outputs hold still while the latch decides, so only the sum of their
+# loads on each inner node counts. They run straight across the full width
+# on two levels of their own, without crossing.
+set plan {
+    clkb {1 1}
+    xpb  {2 {}}
+    xnb  {{} 2}
+    xn   {{4 8} {5 7}}
+    xp   {{5 7} {4 8}}
+    outp {11 11}
+    outn {12 12}
+}
+set crossings {{xn xp 4 5 1} {xp xn 8 7 -1}}
+set shields {{2 vdd} {10 vss}}
+set levels 12
 
-# Channel levels, from the PMOS row down
+proc levels_at {net x} {
+    return [lindex [dict get $::plan $net] [expr {$x < 0 ? 0 : 1}]]
+}
+
 set ch_top [expr {[extent $p_names bar 1 min] - $m1_space - $via1_hw - $via_ext}]
-for {set k 1} {$k <= 5} {incr k} {
+for {set k 1} {$k <= $levels} {incr k} {
     set level($k) [expr {$ch_top - ($k - 1) * $pitch}]
 }
 
-# NMOS row: its gate pads clear the lowest level, and its taps clear the n-well
+# NMOS row: its gate pads clear the jogs of the straight gate lines below the
+# lowest level, and its taps clear the n-well
+set jog [expr {$level($levels) - $pitch / 2}]
 set p_well_bottom [extent $p_names well 1 min]
 set n_bottom {}
 foreach item $n_row {
     lassign [tile_metrics [lindex $item 0]] width height pad_top
-    lappend n_bottom [expr {$level(5) - $m1_space - $via1_hw - $via_ext - $pad_top}]
+    lappend n_bottom [expr {$jog - $stub_hw - $m1_space - $pad_top}]
     lappend n_bottom [expr {$p_well_bottom - $ptap_to_nwell - $ring_hw - $height}]
 }
 set n_bottom [tcl::mathfunc::min {*}$n_bottom]
@@ -376,7 +418,8 @@ rect mcon [extent $n_names fixed 0 min] [expr {$n_bottom - $mcon_hw}] \
 #
 # Inside each row, the stripes of a net are joined by one metal 2 track.
 # Tracks are packed onto levels left edge first, starting at the stripe ends
-# next to the rail.
+# next to the rail. A net and its mirror image are placed together, so that
+# they always share a level.
 proc row_nets {names supply} {
     set nets [dict create]
     foreach s [stripes_of $names] {
@@ -398,22 +441,45 @@ dict for {net xs} $p_nets {
     dict set drops $net $x
 }
 
+proc span {nets drops net} {
+    set xs [dict get $nets $net]
+    if {[dict exists $drops $net]} { lappend xs [dict get $drops $net] }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
 proc assign_levels {nets drops} {
-    set spans {}
+    set groups {}
     dict for {net xs} $nets {
-        if {[dict exists $drops $net]} { lappend xs [dict get $drops $net] }
-        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        set members [list $net]
+        if {[info exists ::twin($net)] && [dict exists $nets $::twin($net)]} {
+            if {$::twin($net) < $net} continue
+            lappend members $::twin($net)
+        }
+        set spans [lmap m $members { span $nets $drops $m }]
+        set start [tcl::mathfunc::min {*}[lmap s $spans { lindex $s 0 }]]
+        lappend groups [list $start $members $spans]
     }
-    set ends {}
-    set levels [dict create]
-    foreach span [lsort -integer -index 1 $spans] {
-        lassign $span net x1 x2
+    set taken {}
+    set result [dict create]
+    foreach group [lsort -integer -index 0 $groups] {
+        lassign $group start members spans
         set k 0
-        while {$k < [llength $ends] && [lindex $ends $k] + $::pitch > $x1} { incr k }
-        if {$k == [llength $ends]} { lappend ends $x2 } else { lset ends $k $x2 }
-        dict set levels $net $k
+        while 1 {
+            set free 1
+            foreach s $spans {
+                foreach t [lindex $taken $k] {
+                    if {[lindex $s 0] < [lindex $t 1] + $::pitch &&
+                        [lindex $t 0] < [lindex $s 1] + $::pitch} { set free 0 }
+                }
+            }
+            if {$free} break
+            incr k
+        }
+        while {[llength $taken] <= $k} { lappend taken {} }
+        lset taken $k [concat [lindex $taken $k] $spans]
+        foreach m $members { dict set result $m $k }
     }
-    return $levels
+    return $result
 }
 
 proc route_row {names nets drops y0 step} {
@@ -422,13 +488,8 @@ proc route_row {names nets drops y0 step} {
     dict for {net xs} $nets {
         set y [expr {$y0 + [dict get $levels $net] * $step}]
         dict set ys $net $y
-        set span $xs
-        if {[dict exists $drops $net]} {
-            set x [dict get $drops $net]
-            lappend span $x
-            via2 $x $y
-        }
-        track [tcl::mathfunc::min {*}$span] [tcl::mathfunc::max {*}$span] $y
+        track {*}[span $nets $drops $net] $y
+        if {[dict exists $drops $net]} { via2 [dict get $drops $net] $y }
         foreach s [stripes_of $names] {
             lassign $s x1 y1 x2 y2 stripe_net
             if {$stripe_net ne $net} continue
@@ -448,32 +509,38 @@ dict for {net x} $drops {
     drop $x [dict get $p_levels $net] [dict get $n_levels $net]
 }
 
-# Channel
+# Shield extent
+set strap_x [expr {$cross_offset + [um 1.2]}]
+while {[llength [lmap x [dict values $drops] {
+        if {abs(abs($x) - $strap_x) < [um 0.7]} { set x } else continue }]]} {
+    incr strap_x [um 0.1]
+}
+set shield_hw [expr {$strap_x + [um 0.2]}]
+
+# The metal 1 and metal 3 pieces of a shield stop short of the nearest
+# stubs and drops that pass the crossing
+set wall_m1 [um 1.0]
+foreach name [concat $p_names $n_names] {
+    set x [expr {abs([bar_x $name])}]
+    if {$x > 0} { set wall_m1 [expr {min($wall_m1, $x - $stub_hw - $m1_space)}] }
+}
+set wall_m3 [um 1.0]
+dict for {net x} $drops {
+    set wall_m3 [expr {min($wall_m3, abs($x) - $drop_hw - [um 0.3])}]
+}
+if {$wall_m1 < $cross_offset || $wall_m3 < $cross_offset + $drop_hw} {
+    error "no room for the shields over the crossing"
+}
+
+# Gates
 #
-# The cross-coupled nets swap levels at the axis so that both halves see the
-# same wiring. Net a jogs on metal 2 at x = 0 and net b crosses it on metal 3,
-# the only place where the two halves differ.
-set crossings {{xn xp 1 2} {outp outn 4 5}}
-set channel_level [dict create clkb 3 xpb 1 xnb 1]
-foreach c $crossings {
-    lassign $c a b upper lower
-    dict set channel_level $a [list $upper $lower]
-    dict set channel_level $b [list $lower $upper]
-}
-
-proc level_at {net x} {
-    set levels [dict get $::channel_level $net]
-    if {[llength $levels] == 1} { return $::level($levels) }
-    return $::level([lindex $levels [expr {$x < 0 ? 0 : 1}]])
-}
-
-# Gates of the buffers, the NAND latch and the strobe inverter run straight
-# from the PMOS to the NMOS pad, with a short jog below the lowest level.
+# Where a PMOS and an NMOS gate share a net, one metal 1 line runs straight
+# from pad to pad, with a short jog below the lowest level. Other gates reach
+# their level with a stub.
 set straight {
-    {MBPA MBNA} {MBPB MBNB} {MNPA1 MNNA1} {MNPB1 MNNB1}
-    {MNPA2 MNNA2} {MNPB2 MNNB2} {MIP MIN}
+    {MCPN MCNN} {MCPP MCNP} {MBPA MBNA} {MBPB MBNB}
+    {MNPA1 MNNA1} {MNPB1 MNNB1} {MNPA2 MNNA2} {MNPB2 MNNB2} {MIP MIN}
 }
-set jog [expr {$level(5) - $pitch / 2}]
 set terminals [dict create]
 set joined {}
 foreach pair $straight {
@@ -488,15 +555,17 @@ foreach pair $straight {
         [expr {max($xp, $xn) + $stub_hw}] [expr {$jog + $stub_hw}]
     stub $xn $jog [expr {([lindex $n_bar 1] + [lindex $n_bar 3]) / 2}]
     set net [dict get $device($p) gate]
-    if {[dict exists $channel_level $net]} { dict lappend terminals $net [list via1 $xp] }
+    if {[dict exists $plan $net]} { dict lappend terminals $net [list via1 $xp] }
 }
 
 foreach name [concat $p_names $n_names] {
     if {$name in $joined} continue
     set net [dict get $device($name) gate]
-    if {![dict exists $channel_level $net]} continue
+    if {![dict exists $plan $net]} continue
     set x [bar_x $name]
-    set y [level_at $net $x]
+    set levels_here [levels_at $net $x]
+    if {[llength $levels_here] != 1} { error "gate of $name needs a straight line" }
+    set y $level($levels_here)
     lassign [dict get $device($name) bar] x1 y1 x2 y2
     set end [expr {$via1_hw + $via_ext}]
     if {[dict get $device($name) kind] eq "pfet"} {
@@ -508,13 +577,13 @@ foreach name [concat $p_names $n_names] {
 }
 
 dict for {net x} $drops {
-    if {[dict exists $channel_level $net]} { dict lappend terminals $net [list via2 $x] }
+    if {[dict exists $plan $net]} { dict lappend terminals $net [list via2 $x] }
 }
 
 dict for {net list} $terminals {
     foreach t $list {
         lassign $t kind x
-        $kind $x [level_at $net $x]
+        foreach k [levels_at $net $x] { $kind $x $level($k) }
     }
 }
 
@@ -522,62 +591,113 @@ proc side_xs {net side} {
     set xs {}
     foreach t [dict get $::terminals $net] {
         set x [lindex $t 1]
-        if {abs($x) < $::cross_offset + $::pitch} {
-            error "channel terminal of $net at x = $x is too close to the axis"
+        if {abs($x) < $::shield_hw} {
+            error "channel terminal of $net at x = $x is inside the crossing"
         }
         if {($side < 0) == ($x < 0)} { lappend xs $x }
     }
     return $xs
 }
 
+proc far_end {net side} {
+    set xs [side_xs $net $side]
+    return [expr {$side < 0 ? [tcl::mathfunc::min {*}$xs] : [tcl::mathfunc::max {*}$xs]}]
+}
+
+# A crossing from level y1 to level y2: net a runs at y1 on the -s side,
+# jogs at the axis, and goes on at y2. Net b runs at y1 on the +s side and
+# bridges over a on metal 3.
 foreach c $crossings {
-    lassign $c a b upper lower
-    set e $cross_offset
-    track [tcl::mathfunc::min {*}[side_xs $a -1]] 0 $level($upper)
-    rect m2 -$track_hw $level($lower) $track_hw $level($upper)
-    track 0 [tcl::mathfunc::max {*}[side_xs $a 1]] $level($lower)
-    track $e [tcl::mathfunc::max {*}[side_xs $b 1]] $level($upper)
-    via2 $e $level($upper)
-    drop $e [expr {$level($lower) - $drop_hw}] $level($upper)
-    rect m3 -$e [expr {$level($lower) - $drop_hw}] $e [expr {$level($lower) + $drop_hw}]
-    via2 -$e $level($lower)
-    track [tcl::mathfunc::min {*}[side_xs $b -1]] -$e $level($lower)
+    lassign $c a b first second s
+    set t [expr {-$s}]
+    set e [expr {$s * $cross_offset}]
+    set y1 $level($first)
+    set y2 $level($second)
+    set beyond [expr {$y2 < $y1 ? -$drop_hw : $drop_hw}]
+    track [far_end $a $t] 0 $y1
+    rect m2 -$track_hw $y1 $track_hw $y2
+    track 0 [far_end $a $s] $y2
+    track $e [far_end $b $s] $y1
+    via2 $e $y1
+    drop $e $y1 [expr {$y2 + $beyond}]
+    rect m3 -$cross_offset [expr {$y2 - $drop_hw}] $cross_offset [expr {$y2 + $drop_hw}]
+    via2 [expr {-$e}] $y2
+    track [far_end $b $t] [expr {-$e}] $y2
 }
 
 # Nets on one level. The strobe runs the full width, so both halves carry
 # the same length of it.
-dict for {net levels} $channel_level {
-    if {[llength $levels] != 1} continue
-    set xs {}
-    foreach t [dict get $terminals $net] { lappend xs [lindex $t 1] }
+set crossing_nets [concat {*}[lmap c $crossings { lrange $c 0 1 }]]
+dict for {net sides} $plan {
+    if {$net in $crossing_nets} continue
+    set xs [lmap t [dict get $terminals $net] { lindex $t 1 }]
+    set k [lindex [concat {*}$sides] 0]
     if {$net eq "clkb"} {
         set reach [tcl::mathfunc::max {*}[lmap x $xs { expr {abs($x)} }]]
-        track -$reach $reach $level($levels)
+        track -$reach $reach $level($k)
     } else {
-        track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $level($levels)
+        track [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $level($k)
     }
 }
 
+# Shields over the crossings
+#
+# A shield is a metal 2 strip with short metal 1 and metal 3 pieces over the
+# crossing, since the metal 3 bridges would otherwise reach over a metal 2
+# strip alone. Each is tied by a pair of metal 3 straps to its rail, at the
+# first place off the axis that is clear of the drops.
+foreach shield $shields {
+    lassign $shield k net
+    set y $level($k)
+    rect m2 -$shield_hw [expr {$y - $track_hw}] $shield_hw [expr {$y + $track_hw}]
+    rect m1 -$wall_m1 [expr {$y - $stub_hw}] $wall_m1 [expr {$y + $stub_hw}]
+    rect m3 -$wall_m3 [expr {$y - $drop_hw}] $wall_m3 [expr {$y + $drop_hw}]
+    via1 0 $y
+    via2 0 $y
+    if {$net eq "vdd"} {
+        set rail $vdd_rail
+    } else {
+        set rail $vss_rail
+    }
+    set y_rail [expr {([lindex $rail 1] + [lindex $rail 3]) / 2}]
+    foreach x [list -$strap_x $strap_x] {
+        via2 $x $y
+        drop $x $y $y_rail
+        via1 $x $y_rail
+        via2 $x $y_rail
+    }
+}
+
+# Rails run the full width of the cell, for the comparator to join them
+select top cell
+lassign [box values] cell_x1 cell_y1 cell_x2 cell_y2
+lset vdd_rail 0 $cell_x1
+lset vdd_rail 2 $cell_x2
+lset vss_rail 0 $cell_x1
+lset vss_rail 2 $cell_x2
+rect m1 {*}$vdd_rail
+rect m1 {*}$vss_rail
+
 # Ports
-proc port_label {name layer box index} {
+proc port_label {name layer box index {use ""}} {
     box values {*}$box
     label $name center $layer
     port make $index
+    if {$use ne ""} { port use $use }
 }
 
 proc around {x y h} {
     return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
 }
 
+set middle $level(6)
 port_label inp m1 [dict get $device(MINP) bar] 1
 port_label inn m1 [dict get $device(MINN) bar] 2
-port_label latch m1 [around [bar_x MIP] $level(3) $stub_hw] 3
-port_label outp m3 [around [dict get $drops outp] $level(3) $drop_hw] 4
-port_label outn m3 [around [dict get $drops outn] $level(3) $drop_hw] 5
-port_label vdd m1 $vdd_rail 6
-port_label vss m1 $vss_rail 7
-port use power
-port class inout
+port_label latch m1 [around [bar_x MIP] $middle $stub_hw] 3
+port_label outp m3 [around [dict get $drops outp] $middle $drop_hw] 4
+port_label outn m3 [around [dict get $drops outn] $middle $drop_hw] 5
+port_label vdd m1 $vdd_rail 6 power
+port_label vss m1 $vss_rail 7 ground
 
 select top cell
 gds write $cell

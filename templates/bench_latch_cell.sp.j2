@@ -24,7 +24,7 @@ meas tran decide2 find v(diff) at=64n
 meas tran hold2 max v(diff) from=66n to=90n
 meas tran decide3 find v(diff) at=104n
 meas tran hold3 min v(diff) from=106n to=130n
-* the first strobe may find the NOR latch already in its state, so time the second
+* the first strobe may find the SR latch already in its state, so time the second
 meas tran delay trig v(latch) val={{ vdd / 2 }} rise=2 targ v(diff) val=0 fall=1 td=50n
 .endc
 .end

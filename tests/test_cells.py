@@ -12,7 +12,7 @@ def test_good_sizes_render(tmp_path):
                      "comparator16_latch.spice", "comparator16_latch_params.tcl"]
     latch = (tmp_path / "netlist" / "comparator16_latch.spice").read_text()
     assert ".subckt comparator16_latch inp inn latch outp outn vdd vss" in latch
-    assert latch.count("sky130_fd_pr__") == 21
+    assert latch.count("sky130_fd_pr__") == 25
     assert "XMTAIL tail clkb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=8 nf=2" in latch
     params = (tmp_path / "layout" / "comparator16_input_pair_params.tcl").read_text()
     assert "set unit_w 5.0" in params and "set length 1.0" in params

@@ -27,9 +27,17 @@ def extracted():
     return netlists
 
 
-def test_latch_decides_and_holds(extracted, tmp_path):
-    figures = cellbench.simulate_latch(LATCH, extracted[LATCH], tmp_path)
-    assert cellbench.judge_latch(figures, 5.0) == []
+# tt as asked, and the two corners at which the latch reset loses a decision if anything does
+@pytest.mark.parametrize("corner, temp, vdd, common_mode", [
+    ("tt", 27, 5.0, 0.7),
+    ("ss", -40, 4.5, 0.6),
+    ("ff", 125, 5.5, 0.8),
+])
+def test_latch_decides_and_holds(extracted, tmp_path, corner, temp, vdd, common_mode):
+    figures = cellbench.simulate_latch(LATCH, extracted[LATCH], tmp_path, corner=corner, temp=temp,
+                                       vdd=vdd, common_mode=common_mode)
+    print(f"extracted latch at {corner} {temp} C {vdd} V: delay {figures['delay'] * 1e9:.2f} ns")
+    assert cellbench.judge_latch(figures, vdd) == []
 
 
 def test_pair_systematic_offset(extracted, tmp_path):
@@ -43,3 +51,17 @@ def test_pair_bench_resolves_the_schematic(tmp_path):
     assert netlist.exists(), "no schematic netlist: run make netlist"
     figures = cellbench.simulate_pair(PAIR, netlist, tmp_path)
     assert abs(figures["vos"]) < 0.01e-6
+
+
+def test_pair_bench_reads_a_known_gate_offset(tmp_path):
+    # 1 mV in series with the gate of side A must read as -1 mV: inp must sit 1 mV low to balance
+    netlist = ROOT / "build" / "netlist" / f"{PAIR}.spice"
+    assert netlist.exists(), "no schematic netlist: run make netlist"
+    text = netlist.read_text()
+    assert "XMA dp inp tail body" in text
+    text = text.replace("XMA dp inp tail body", "XMA dp gate_a tail body")
+    text = text.replace(".ends", "Vshift gate_a inp 1m\n.ends")
+    shifted = tmp_path / "pair_shifted.spice"
+    shifted.write_text(text)
+    figures = cellbench.simulate_pair(PAIR, shifted, tmp_path / "run")
+    assert figures["vos"] == pytest.approx(-1e-3, rel=0.01)

@@ -13,8 +13,10 @@ cross_p = {w = 4.0, nf = 1}
 cross_n = {w = 2.0, nf = 1}
 inverter_p = {w = 2.0, nf = 1}
 inverter_n = {w = 1.0, nf = 1}
-nor_p = {w = 2.0, nf = 1}
-nor_n = {w = 1.0, nf = 1}
+buffer_p = {w = 2.0, nf = 1}
+buffer_n = {w = 1.0, nf = 1}
+nand_p = {w = 2.0, nf = 1}
+nand_n = {w = 1.0, nf = 1}
 
 [input_pair]
 cell = "comparator16_input_pair"

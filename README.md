@@ -9,7 +9,8 @@ cancellation, a StrongARM latch, and a reset timer with a DAC-settling replica.
 ## Status
 
 Two central cells are drawn and signed off so far: the latch
-(comparator16_latch, a PMOS-input StrongARM followed by a NOR SR latch) and the
+(comparator16_latch, a PMOS-input StrongARM with an inverter on each
+output and a NAND SR latch) and the
 stage-1 input pair (comparator16_input_pair, a common-centroid PMOS pair with
 dummies and an n-well guard ring). Their sizes in spec/comparator16_cells.toml
 are provisional and were chosen by hand. The sizer, the benches and the rest of

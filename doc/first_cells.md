@@ -1,0 +1,83 @@
+# Latch and stage-1 input pair
+
+These are the first two cells of the 16-bit comparator that are drawn and
+extracted. Their sizes in spec/comparator16_cells.toml were chosen by hand and
+are provisional until the sizer sets them. `arnos cells` renders the schematic
+netlists (build/netlist) and the layout parameters (build/layout) from that
+file, and the Magic scripts in layout/ draw the cells from the parameters, so a
+new sizing needs no edit of either.
+
+## Latch (comparator16_latch)
+
+The latch is a StrongARM sense amplifier with a PMOS input pair, because the
+last pre-amplifier stage puts its output common mode at 0.6 V to 0.8 V. The
+strobe `latch` is inverted inside the cell to drive the tail and the four reset
+devices. While `latch` is low, every inner node (pa, pb, xp, xn) is pulled to
+vss. Each StrongARM output drives one inverter, and the two inverters set and
+reset a NAND SR latch, which holds the decision while the StrongARM is reset.
+
+We first drove a NOR SR latch straight from xp and xn. The NOR inputs loaded
+the two StrongARM outputs differently depending on the state held, and the
+schematic decided +-1 mV in the wrong sense at three of six supply and
+temperature corners. The inverters give xp and xn equal loads in every state.
+The design review table (case L1) has the details.
+
+| port | direction | description |
+|---|---|---|
+| inp, inn | input | pre-amplifier outputs; inp above inn gives outp high |
+| latch | input | strobe, decides on the rising edge, resets while low |
+| outp, outn | output | decision, full swing, held through the reset |
+| vdd, vss | supply | 4.5 V to 5.5 V, ground |
+
+The layout mirrors every matched pair about one vertical axis. The PMOS devices
+hang in one row from the vdd rail and the NMOS devices stand in one row on the
+vss rail. Each device has its own guard ring from the kit's generator, tied to
+its rail. The xp and xn wires cross twice, the second crossing turned by 180
+degrees, so both nets carry the same mix of layers. The extracted
+capacitances of pa and pb, and of xp and xn, match within 0.5 aF, which matters
+because the latch threshold moves by about 0.13 mV for every aF of extra load on
+one of these nodes.
+
+## Stage-1 input pair (comparator16_input_pair)
+
+The input pair has four units a side in two rows, ABBA over BAAB, with a dummy
+at each end of each row. All twelve units sit in one n-well inside an n-tap
+guard ring. The ring is the `body` port, kept apart from `tail` so that the
+comparator can tie the well to the common source and avoid the body effect at
+VREF/2 input (design review case S2). The dummies are off, with every terminal
+on `body`.
+
+| port | direction | description |
+|---|---|---|
+| inp, inn | input | gates of side A and side B |
+| dp, dn | output | drains of side A and side B |
+| tail | input | common source |
+| body | input | n-well and guard ring |
+
+Every column holds one A and one B unit whose sources meet the metal2 tail bus
+at the same point, and the tail wiring is mirror-symmetric, so the tail drop is
+the same for both sides at any size. The drain and gate wiring maps onto itself
+when the array is turned by 180 degrees with A and B exchanged.
+
+## Results
+
+The figures below are printed by `python3 -m pytest -q -s tests` (the tests
+named in the last column), on the netlists that `signoff extract` writes from
+the layouts, with the kit's models at the stated corner.
+
+| figure | value | corner | test |
+|---|---|---|---|
+| latch decisions at +-1 mV, held through reset | correct | tt 27 C 5.0 V, ss -40 C 4.5 V, ff 125 C 5.5 V | test_latch_decides_and_holds |
+| latch delay, strobe at vdd/2 to the outputs crossing | 1.16 ns, 1.12 ns, 1.30 ns | same three | test_latch_decides_and_holds |
+| pair systematic input offset | -0.001 uV | tt 27 C, 200 uA tail, 5 kOhm loads, 1.0 V inputs | test_pair_systematic_offset |
+| pair differential gain in that bench | -1.79 | same | test_pair_systematic_offset |
+
+| cell | area |
+|---|---|
+| comparator16_latch | 467 um2 |
+| comparator16_input_pair | 430 um2 |
+
+The areas are the figures of `signoff run signoff/comparator16.toml`, where
+both cells pass drc, lvs and pex. The offset bench is checked by a copy of the
+schematic with 1 mV in series with one gate, which must read -1 mV within 1 %
+(test_pair_bench_reads_a_known_gate_offset).
