@@ -33,10 +33,10 @@ The layout mirrors every matched pair about one vertical axis. The PMOS devices
 hang in one row from the vdd rail and the NMOS devices stand in one row on the
 vss rail. Each device has its own guard ring from the kit's generator, tied to
 its rail. The xp and xn wires cross twice, the second crossing turned by 180
-degrees, so both nets carry the same mix of layers. The extracted
-capacitances of pa and pb, and of xp and xn, match within 0.5 aF, which matters
-because the latch threshold moves by about 0.13 mV for every aF of extra load on
-one of these nodes.
+degrees, so both nets carry the same mix of layers. This matters because at these small
+sizes an extra load of a few aF on one of pa, pb, xp or xn moves the latch
+threshold by a large part of a millivolt, and a first layout with a single
+crossing decided 1 mV inputs wrongly.
 
 ## Stage-1 input pair (comparator16_input_pair)
 
