@@ -11,7 +11,10 @@ from .cells import TEMPLATES
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
-LATCH_FIGURES = ["decide1", "hold1", "decide2", "hold2", "decide3", "hold3", "delay"]
+LATCH_FIGURES = ["decide1", "hold1", "decide2", "hold2", "decide3", "hold3",
+                 "decide4", "hold4", "decide5", "hold5", "delay"]
+# sign of each decision of the latch bench, whose input runs +, +, -, -, +
+LATCH_SIGNS = [1, 1, -1, -1, 1]
 PAIR_FIGURES = ["vout_zero", "gain", "vos"]
 
 # a decision must be at least this share of the supply, with its sign
@@ -40,9 +43,10 @@ def judge_latch(figures, vdd):
             raise ValueError(f"no figure {name}")
     bar = FULL_SWING * vdd
     failures = []
-    for name, sign in (("decide1", 1), ("hold1", 1), ("decide2", -1), ("hold2", -1),
-                       ("decide3", 1), ("hold3", 1)):
-        if sign * figures[name] < bar:
+    for index, sign in enumerate(LATCH_SIGNS, start=1):
+        for name in (f"decide{index}", f"hold{index}"):
+            if sign * figures[name] >= bar:
+                continue
             failures.append(f"{name} = {figures[name]:.3f} V, needs {'+' if sign > 0 else '-'}{bar:.2f} V or beyond")
     if not 0 < figures["delay"] < 10e-9:
         failures.append(f"delay = {figures['delay']:.3g} s is outside 0 to 10 ns")

@@ -202,19 +202,102 @@ Findings from the cell simulations
      - covered by
      - status
    * - L1
-     - With the NOR SR latch driven straight from the StrongARM outputs, the
-       latch's state sets unequal loads on the two outputs while both rise
-       together before regeneration. The schematic then decided a +-1 mV
-       input in the wrong sense at tt 5.5 V, ff 125 C 5.5 V and ff -40 C
-       5.5 V, although the StrongARM alone, with equal fixed loads, resolved
-       0.1 mV at each of these corners.
+     - With the NOR SR latch driven straight from the StrongARM outputs (the
+       plan's first form, kept as tests/cases/latch_nor_direct.spice), the
+       state held by the NOR latch sets unequal loads on the two outputs
+       while both rise together before regeneration. The schematic then
+       decides a +-1 mV input in the wrong sense at tt, 27 C, 5.0 V.
      - high
-     - An inverter on each StrongARM output, feeding a NAND SR latch. The
-       StrongARM outputs then see two equal inverters in the same state,
-       whatever the latch holds. Both outputs of the reset StrongARM are
-       low, so both inverter outputs are high and the NAND latch holds. The schematic then resolves +-0.3 mV
-       at tt 5.0 V and 5.5 V, ss 4.5 V at -40 C and 125 C, and ff 5.5 V at
-       -40 C and 125 C, and +-0.1 mV at tt 5.0 V.
-     - Extracted latch at tt at +-1 mV (unit test), and the schematic runs
-       named here.
+     - An inverter on each StrongARM output, feeding a NAND SR latch on the
+       NMOS next to vss (case C2). The StrongARM outputs then see two equal
+       inverters in the same state, whatever the latch holds. Both outputs
+       of the reset StrongARM are low, so both inverter outputs are high and
+       the NAND latch holds.
+     - Latch bench with each decision taken against the state held and
+       along with it: +-1 mV on the extracted netlist at tt, ss_cold and
+       ff_hot, +-0.3 mV on the schematic at six supply and temperature
+       corners, and the first form, which must fail the bench.
      - fixed
+
+Review of the changed plan
+--------------------------
+
+Cases S1, S2 and L1 changed three parts of the plan: the reset timer chains
+several replica discharges, the stage-1 tail rule holds at VREF/2 with the
+stage-1 pair in its own well on its common source, and the latch has an
+inverter on each StrongARM output before a NAND SR latch. The changed plan was
+reviewed again in the same way, by a reviewer who had only the requirements and
+the changed plan and who sized every deck for itself. The figures in the first
+column are that reviewer's, from its own ngspice decks on the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - C1
+     - With the pair in its own well, the stage-1 transconductance still moves
+       with the input common mode, through the pair's own source-drain
+       voltage. A 40/1 um pair at 150 uA a side into a 0.7 V output common
+       mode, nulled at 0 V input, keeps 8.7 % to 11.6 % of its offset at
+       VREF/2 (tt, ss_hot, ff_cold), so 148 to 197 uV sigma for the 1.7 mV
+       raw sigma, against the 38 uV budget. ff_hot at 4.5 V is the worst
+       corner, not ss_cold.
+     - high
+     - The stage-1 pair keeps a constant source-drain voltage over 0 V to
+       VREF/2, for example with drain cascodes driven from the common source
+       through a fixed shift, or the sizer carries the simulated residual in
+       the offset budget. The 1 % check runs at all six corners.
+     - Sizer unit test of the residual at all six corners; the offset bench
+       at both common modes.
+     - open (no stage 1 yet); listed with comparator16:spec:offset in
+       signoff/pending
+   * - C2
+     - The inverters need not isolate the NAND latch. The StrongARM outputs
+       rise together to about 2 V before they split, inside the inverters'
+       active region, so the inverter input capacitance can follow the
+       state held. In the reviewer's deck the latch toggled on inputs up to
+       +-2.7 mV to +-7.7 mV over the six corners.
+     - medium
+     - The case holds for the plan as written, which does not say which
+       NAND input the inverter drives. The reviewer's NAND takes the
+       inverter output on the NMOS at the top of the stack, next to the
+       output, where its load depends on the state held. The cell as built
+       takes it on the NMOS next to vss. With the two NMOS swapped, the
+       schematic of the cell decides 1 mV wrongly at tt. As built it
+       resolves +-0.3 mV against either state held at six corners. The rule
+       is written in the latch template.
+     - The latch bench takes each decision once against the state held and
+       once along with it (unit tests at 1 mV on the extracted netlist at
+       three corners and at 0.3 mV on the schematic at six corners), and a
+       unit test of the swapped stack, which must fail the bench.
+     - fixed
+   * - C3
+     - Four chained discharges cannot stay under the 1.3 stretch ratio,
+       because each step adds the Schmitt trigger and hand-off delay of 0.21
+       to 0.53 ns. With that delay N = 4 gives 1.39 to 1.76 times the DAC
+       settling time, and a half-size driver overruns the 7 ns reset budget
+       at ss_hot. N = 3 with 3 um Schmitt triggers gives 1.07 to 1.26. For
+       the 14-bit sizing neither N = 3 nor N = 4 holds at every corner.
+     - medium
+     - The detection delay of each step is counted, and the sizer chooses N
+       and the threshold fraction, with no fixed floor of four.
+     - Cycle bench track_ratio at all six corners, for both sizings.
+     - open (no reset timer yet); listed with replica_tracking in
+       signoff/pending and with comparator14 for the 14-bit sizing
+
+The reviewer found no fault in the tail headroom at VREF/2 (at least 0.73 V at
+every corner with an ideal tail), in the well capacitance on the stage-1 tail,
+in the Schmitt threshold as a fraction of vref, or in the added inverter and
+NAND delay. It could not check the replica recharge, because the duty cycle of
+cycle is not given, or the timer's share of the supply current, because the
+unit capacitor is not given.
+
+The C2 swap and the held-state figures of the cell come from
+tests/test_latch_schematic.py and tests/test_extracted_cells.py. The reviewer's
+decks are kept in doc/review as it left them.

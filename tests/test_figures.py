@@ -3,14 +3,14 @@ import pytest
 from arnos import cellbench, ngspice
 
 CASES = cellbench.TEMPLATES.parent / "tests" / "cases"
-GOOD = {"decide1": 5.0, "hold1": 4.99, "decide2": -5.0, "hold2": -4.99,
-        "decide3": 5.0, "hold3": 4.99, "delay": 0.5e-9}
+GOOD = {"decide1": 5.0, "hold1": 4.99, "decide2": 5.0, "hold2": 4.99, "decide3": -5.0, "hold3": -4.99,
+        "decide4": -5.0, "hold4": -4.99, "decide5": 5.0, "hold5": 4.99, "delay": 1.2e-9}
 
 
 def test_figures_are_read():
     figures = ngspice.figures((CASES / "latch_log_good.txt").read_text(), cellbench.LATCH_FIGURES)
-    assert figures["hold2"] == pytest.approx(-4.999951)
-    assert figures["delay"] == pytest.approx(5.423278e-10)
+    assert figures["hold3"] == pytest.approx(-4.999951)
+    assert figures["delay"] == pytest.approx(1.163626e-09)
 
 
 @pytest.mark.parametrize("case, words", [
@@ -42,8 +42,9 @@ def test_latch_passes_at_full_swing():
 
 
 @pytest.mark.parametrize("name, value", [
-    ("decide1", 4.49), ("hold1", 4.49), ("decide2", -4.49), ("hold2", -4.49),
-    ("decide3", 4.49), ("hold3", 4.49), ("hold2", 4.99), ("hold1", -4.99),
+    ("decide1", 4.49), ("hold1", 4.49), ("decide2", 4.49), ("hold2", 4.49), ("decide3", -4.49),
+    ("hold3", -4.49), ("decide4", -4.49), ("hold4", -4.49), ("decide5", 4.49), ("hold5", 4.49),
+    ("hold2", -4.99), ("decide4", 4.99),
 ])
 def test_latch_just_short_of_swing_or_wrong_sign_fails(name, value):
     figures = dict(GOOD, **{name: value})
@@ -51,8 +52,13 @@ def test_latch_just_short_of_swing_or_wrong_sign_fails(name, value):
 
 
 def test_latch_just_past_swing_passes():
-    figures = dict(GOOD, hold1=4.51, hold2=-4.51)
+    figures = dict(GOOD, hold1=4.51, hold3=-4.51)
     assert cellbench.judge_latch(figures, 5.0) == []
+
+
+@pytest.mark.parametrize("delay", [0.0, -1e-9, 10.1e-9])
+def test_latch_delay_out_of_range_fails(delay):
+    assert any(failure.startswith("delay") for failure in cellbench.judge_latch(dict(GOOD, delay=delay), 5.0))
 
 
 def test_latch_missing_figure_fails():

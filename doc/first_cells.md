@@ -16,11 +16,16 @@ devices. While `latch` is low, every inner node (pa, pb, xp, xn) is pulled to
 vss. Each StrongARM output drives one inverter, and the two inverters set and
 reset a NAND SR latch, which holds the decision while the StrongARM is reset.
 
-We first drove a NOR SR latch straight from xp and xn. The NOR inputs loaded
-the two StrongARM outputs differently depending on the state held, and the
-schematic decided +-1 mV in the wrong sense at three of six supply and
-temperature corners. The inverters give xp and xn equal loads in every state.
-The design review table (case L1) has the details.
+Two details decide whether the latch follows a 1 mV input or its own history.
+Both StrongARM outputs rise together to about 2 V before they split, so any
+load on them that depends on the state held shifts the decision towards
+keeping or towards toggling that state. We first drove a NOR SR latch straight
+from xp and xn, and that version decides 1 mV wrongly (design review case L1).
+The inverters give xp and xn equal loads, but only if each inverter drives the
+NAND's NMOS next to vss. On the NMOS next to the output, the inverter's load
+follows the state held again, and the latch toggles on inputs of several mV
+(case C2). The latch testbench therefore takes every decision once against the
+state held and once along with it.
 
 | port | direction | description |
 |---|---|---|
@@ -63,12 +68,15 @@ when the array is turned by 180 degrees with A and B exchanged.
 
 The figures below are printed by `python3 -m pytest -q -s tests` (the tests
 named in the last column), on the netlists that `signoff extract` writes from
-the layouts, with the kit's models at the stated corner.
+the layouts, with the kit's models at the stated corner. The latch bench drives
++1, +1, -1, -1 and +1 mV into five strobes 40 ns apart and checks every
+decision and its hold through the following reset at 90 % of the supply.
 
 | figure | value | corner | test |
 |---|---|---|---|
 | latch decisions at +-1 mV, held through reset | correct | tt 27 C 5.0 V, ss -40 C 4.5 V, ff 125 C 5.5 V | test_latch_decides_and_holds |
 | latch delay, strobe at vdd/2 to the outputs crossing | 1.16 ns, 1.12 ns, 1.30 ns | same three | test_latch_decides_and_holds |
+| latch decisions at +-0.3 mV on the schematic | correct | tt 5.0 V and 5.5 V, ss and ff at -40 C and 125 C | test_latch_resolves_300_uV_against_either_state |
 | pair systematic input offset | -0.001 uV | tt 27 C, 200 uA tail, 5 kOhm loads, 1.0 V inputs | test_pair_systematic_offset |
 | pair differential gain in that bench | -1.79 | same | test_pair_systematic_offset |
 
