@@ -10,9 +10,11 @@ SIZES := spec/comparator16_cells.toml
 
 all: netlist layout
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+RENDERED := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/layout/%_params.tcl)
 
-build/netlist/%.spice build/layout/%_params.tcl: $(SIZES) templates/*.j2 arnos/cells.py
+netlist: $(RENDERED)
+
+$(RENDERED) &: $(SIZES) templates/*.j2 arnos/cells.py
 	arnos cells $(SIZES)
 
 layout: $(CELLS:%=build/layout/%.gds)
