@@ -97,9 +97,10 @@ Findings of the first review
      - An inverter on each StrongARM output before a NAND SR latch, the
        second fix that the finding allows. Case L1 below shows why the NOR
        latch was not kept.
-     - Extracted latch at tt: decisions at +-1 mV and outputs complementary
-       through the StrongARM reset (unit test). Later the cycle bench at
-       ss_cold and ff_hot.
+     - Extracted latch at tt and five more supply and temperature corners,
+       ss -40 C 4.5 V and ff 125 C 5.5 V among them: decisions at +-1 mV and
+       outputs complementary through the StrongARM reset (unit test). Later
+       the cycle bench at ss_cold and ff_hot.
      - fixed in the latch cell; cycle bench open
    * - R8
      - xhigh_po load mismatch adds about 48 uV sigma against a 50 uV total,
@@ -214,9 +215,9 @@ Findings from the cell simulations
        of the reset StrongARM are low, so both inverter outputs are high and
        the NAND latch holds.
      - Latch bench with each decision taken against the state held and
-       along with it: +-1 mV on the extracted netlist at tt, ss_cold and
-       ff_hot, +-0.3 mV on the schematic at six supply and temperature
-       corners, and the first form, which must fail the bench.
+       along with it: +-1 mV on the extracted netlist and +-0.3 mV on the
+       schematic, each at six supply and temperature corners, and the first
+       form, which must fail the bench.
      - fixed
 
 Review of the changed plan
@@ -273,8 +274,8 @@ column are that reviewer's, from its own ngspice decks on the kit's models.
        resolves +-0.3 mV against either state held at six corners. The rule
        is written in the latch template.
      - The latch bench takes each decision once against the state held and
-       once along with it (unit tests at 1 mV on the extracted netlist at
-       three corners and at 0.3 mV on the schematic at six corners), and a
+       once along with it (unit tests at 1 mV on the extracted netlist and
+       at 0.3 mV on the schematic, each at six corners), and a
        unit test of the swapped stack, which must fail the bench.
      - fixed
    * - C3

@@ -27,10 +27,12 @@ def extracted():
     return netlists
 
 
-# tt as asked, and the two corners at which the latch reset loses a decision if anything does
 @pytest.mark.parametrize("corner, temp, vdd, common_mode", [
     ("tt", 27, 5.0, 0.7),
+    ("tt", 27, 5.5, 0.7),
     ("ss", -40, 4.5, 0.6),
+    ("ss", 125, 4.5, 0.6),
+    ("ff", -40, 5.5, 0.8),
     ("ff", 125, 5.5, 0.8),
 ])
 def test_latch_decides_and_holds(extracted, tmp_path, corner, temp, vdd, common_mode):
@@ -40,9 +42,10 @@ def test_latch_decides_and_holds(extracted, tmp_path, corner, temp, vdd, common_
     assert cellbench.judge_latch(figures, vdd) == []
 
 
-def test_pair_systematic_offset(extracted, tmp_path):
-    figures = cellbench.simulate_pair(PAIR, extracted[PAIR], tmp_path)
-    print(f"extracted pair: vos = {figures['vos'] * 1e6:.3f} uV, gain = {figures['gain']:.3f}")
+@pytest.mark.parametrize("corner, temp, vdd", [("tt", 27, 5.0), ("ss", -40, 4.5), ("ff", 125, 5.5)])
+def test_pair_systematic_offset(extracted, tmp_path, corner, temp, vdd):
+    figures = cellbench.simulate_pair(PAIR, extracted[PAIR], tmp_path, corner=corner, temp=temp, vdd=vdd)
+    print(f"extracted pair at {corner} {temp} C: vos = {figures['vos'] * 1e6:.3f} uV, gain = {figures['gain']:.3f}")
     assert cellbench.judge_pair(figures) == []
 
 

@@ -74,11 +74,20 @@ decision and its hold through the following reset at 90 % of the supply.
 
 | figure | value | corner | test |
 |---|---|---|---|
-| latch decisions at +-1 mV, held through reset | correct | tt 27 C 5.0 V, ss -40 C 4.5 V, ff 125 C 5.5 V | test_latch_decides_and_holds |
-| latch delay, strobe at vdd/2 to the outputs crossing | 1.16 ns, 1.12 ns, 1.30 ns | same three | test_latch_decides_and_holds |
-| latch decisions at +-0.3 mV on the schematic | correct | tt 5.0 V and 5.5 V, ss and ff at -40 C and 125 C | test_latch_resolves_300_uV_against_either_state |
-| pair systematic input offset | -0.001 uV | tt 27 C, 200 uA tail, 5 kOhm loads, 1.0 V inputs | test_pair_systematic_offset |
-| pair differential gain in that bench | -1.79 | same | test_pair_systematic_offset |
+| latch decisions at +-1 mV, held through reset | correct at every corner below | extracted | test_latch_decides_and_holds |
+| latch delay, strobe at vdd/2 to the outputs crossing | 1.16 ns | tt 27 C 5.0 V | test_latch_decides_and_holds |
+| | 1.11 ns | tt 27 C 5.5 V | |
+| | 1.12 ns | ss -40 C 4.5 V | |
+| | 1.60 ns | ss 125 C 4.5 V | |
+| | 0.93 ns | ff -40 C 5.5 V | |
+| | 1.30 ns | ff 125 C 5.5 V | |
+| latch decisions at +-0.3 mV | correct at the same six corners | schematic | test_latch_resolves_300_uV_against_either_state |
+| pair systematic input offset | -0.001 uV at each corner | extracted, tt 27 C 5.0 V, ss -40 C 4.5 V, ff 125 C 5.5 V | test_pair_systematic_offset |
+| pair differential gain in that bench | -1.79, -2.05, -1.54 | same three | test_pair_systematic_offset |
+
+The latch inputs sit at 0.7 V at tt, 0.6 V at ss and 0.8 V at ff. The pair
+bench feeds 200 uA into tail (with body on tail), holds both gates at 1.0 V and
+loads dp and dn with 5 kOhm each.
 
 | cell | area |
 |---|---|
