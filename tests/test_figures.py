@@ -76,3 +76,8 @@ def test_pair_offset_limit_both_signs(vos, failing):
 
 def test_pair_without_gain_fails():
     assert cellbench.judge_pair({"vout_zero": 0.0, "gain": 0.5, "vos": 0.0})
+
+
+@pytest.mark.parametrize("gain, failing", [(0.99, True), (-0.99, True), (1.01, False), (-1.01, False)])
+def test_pair_gain_bar_both_signs(gain, failing):
+    assert bool(cellbench.judge_pair({"vout_zero": 0.0, "gain": gain, "vos": 0.0})) == failing
