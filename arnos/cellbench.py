@@ -17,6 +17,16 @@ LATCH_FIGURES = ["decide1", "hold1", "decide2", "hold2", "decide3", "hold3",
 LATCH_SIGNS = [1, 1, -1, -1, 1]
 PAIR_FIGURES = ["vout_zero", "gain", "vos"]
 
+# process, temperature, supply and input common mode of the latch runs
+LATCH_CORNERS = [
+    ("tt", 27, 5.0, 0.7),
+    ("tt", 27, 5.5, 0.7),
+    ("ss", -40, 4.5, 0.6),
+    ("ss", 125, 4.5, 0.6),
+    ("ff", -40, 5.5, 0.8),
+    ("ff", 125, 5.5, 0.8),
+]
+
 # a decision must be at least this share of the supply, with its sign
 FULL_SWING = 0.9
 PAIR_OFFSET_LIMIT = 10e-6

@@ -27,14 +27,7 @@ def extracted():
     return netlists
 
 
-@pytest.mark.parametrize("corner, temp, vdd, common_mode", [
-    ("tt", 27, 5.0, 0.7),
-    ("tt", 27, 5.5, 0.7),
-    ("ss", -40, 4.5, 0.6),
-    ("ss", 125, 4.5, 0.6),
-    ("ff", -40, 5.5, 0.8),
-    ("ff", 125, 5.5, 0.8),
-])
+@pytest.mark.parametrize("corner, temp, vdd, common_mode", cellbench.LATCH_CORNERS)
 def test_latch_decides_and_holds(extracted, tmp_path, corner, temp, vdd, common_mode):
     figures = cellbench.simulate_latch(LATCH, extracted[LATCH], tmp_path, corner=corner, temp=temp,
                                        vdd=vdd, common_mode=common_mode)

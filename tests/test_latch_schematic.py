@@ -7,17 +7,19 @@ from arnos.cells import ROOT
 
 LATCH = "comparator16_latch"
 NETLIST = ROOT / "build" / "netlist" / f"{LATCH}.spice"
-CORNERS = [
-    ("tt", 27, 5.0, 0.7),
-    ("tt", 27, 5.5, 0.7),
-    ("ss", -40, 4.5, 0.6),
-    ("ss", 125, 4.5, 0.6),
-    ("ff", -40, 5.5, 0.8),
-    ("ff", 125, 5.5, 0.8),
-]
 
 
-@pytest.mark.parametrize("corner, temp, vdd, common_mode", CORNERS)
+def _fails_the_bench(netlist, folder):
+    try:
+        figures = cellbench.simulate_latch(LATCH, netlist, folder)
+    except ngspice.SimulationError as error:
+        # a delay measure with no toggle to time is a failure as well
+        assert "delay" in str(error)
+        return True
+    return bool(cellbench.judge_latch(figures, 5.0))
+
+
+@pytest.mark.parametrize("corner, temp, vdd, common_mode", cellbench.LATCH_CORNERS)
 def test_latch_resolves_300_uV_against_either_state(tmp_path, corner, temp, vdd, common_mode):
     assert NETLIST.exists(), "no schematic netlist: run make netlist"
     figures = cellbench.simulate_latch(LATCH, NETLIST, tmp_path, corner=corner, temp=temp, vdd=vdd,
@@ -36,21 +38,9 @@ def test_bench_catches_the_nand_stack_upside_down(tmp_path):
         text = text.replace(old, new)
     upside_down = tmp_path / "latch_upside_down.spice"
     upside_down.write_text(text)
-    try:
-        figures = cellbench.simulate_latch(LATCH, upside_down, tmp_path / "run")
-    except ngspice.SimulationError as error:
-        # a delay measure with no toggle to time is a failure as well
-        assert "delay" in str(error)
-        return
-    assert cellbench.judge_latch(figures, 5.0)
+    assert _fails_the_bench(upside_down, tmp_path / "run")
 
 
 def test_bench_catches_the_nor_latch_on_the_strongarm(tmp_path):
     # the plan's first form, whose NOR inputs load xp and xn by the state held
-    netlist = ROOT / "tests" / "cases" / "latch_nor_direct.spice"
-    try:
-        figures = cellbench.simulate_latch(LATCH, netlist, tmp_path)
-    except ngspice.SimulationError as error:
-        assert "delay" in str(error)
-        return
-    assert cellbench.judge_latch(figures, 5.0)
+    assert _fails_the_bench(ROOT / "tests" / "cases" / "latch_nor_direct.spice", tmp_path)
