@@ -26,9 +26,11 @@ Findings of the first review
        A1 times the stage-1 offset. At t_amp of 5 tau, 9.6 % of the raw
        offset is left at the strobe, and more at ss_cold.
      - high
-     - Offset is cancelled in the current domain by an auxiliary stage-1 pair
-       whose gates are held on Cst, in a loop around the pre-amplifier, so a
-       shorted output is the zero-input state.
+     - Offset is cancelled in the current domain by auxiliary pairs whose
+       gates are held on Cst, so a shorted output is the zero-input state.
+       Which stages are nulled, and on which output, is left to the
+       pre-amplifier study, because one loop at stage 1 and two az parts
+       both bring corrections back at the reset (R11, R16).
      - Offset bench copy with 1 mV in series with a stage-1 gate, through az
        and ten bit cycles at all six corners, must leave under 10 uV; then
        the offset Monte Carlo.
@@ -72,9 +74,11 @@ Findings of the first review
        at 0 V input, so an offset stored at one common mode leaves up to a
        fifth of the raw offset at the other.
      - high
-     - Cascoded stage-1 tail, stage-1 transconductance within 1 % between
-       0 V and VREF/2, most gain in stages 2 and 3, the term in the sizer,
-       and the offset searched at both common modes. See also case S2 below.
+     - The offset is searched at both common modes. The correction lost
+       between them is now one budget of 20 uV sigma, simulated per corner
+       with every current-domain mismatch and the tail change, which the
+       pre-amplifier study must meet (C1, R12, R14, R18). See also case S2
+       below.
      - Stage-1 transconductance sweep over common mode at all six corners
        against the sizer; the offset row at both common modes.
      - open (no stage 1 with its tail yet)
@@ -250,14 +254,14 @@ column are that reviewer's, from its own ngspice decks on the kit's models.
        raw sigma, against the 38 uV budget. ff_hot at 4.5 V is the worst
        corner, not ss_cold.
      - high
-     - The stage-1 pair keeps a constant source-drain voltage over 0 V to
-       VREF/2, for example with drain cascodes driven from the common source
-       through a fixed shift, or the sizer carries the simulated residual in
-       the offset budget. The 1 % check runs at all six corners.
+     - The fix first chosen, drain cascodes that follow the input, failed
+       again (R12, R13, R15). The stage-1 topology is now left to the
+       pre-amplifier study, whose candidates must keep the correction lost
+       between 0 V and VREF/2 under 20 uV sigma at all six corners.
      - Sizer unit test of the residual at all six corners; the offset bench
        at both common modes.
-     - open (no stage 1 yet); listed with comparator16:spec:offset in
-       signoff/pending
+     - open (pre-amplifier study); listed with comparator16:spec:offset
+       and arnos:study:preamp in signoff/pending
    * - C2
      - The inverters need not isolate the NAND latch. The StrongARM outputs
        rise together to about 2 V before they split, inside the inverters'
@@ -302,3 +306,121 @@ unit capacitor is not given.
 The C2 swap and the held-state figures of the cell come from
 tests/test_latch_schematic.py and tests/test_extracted_cells.py. The reviewer's
 decks are kept in doc/review as it left them.
+
+Later reviews of the plan
+-------------------------
+
+The plan as changed for C1 (drain cascodes tied to the inputs, an auxiliary
+pair in every stage, az in two parts) was reviewed twice more in the same
+way. R11 to R14 came from the first of these reviews and R15 to R18 from the
+second. Together they show that no arrangement tried so far meets noise,
+offset over common mode and the reset at once. The plan therefore leaves the
+stage-1 topology and the offset-cancellation scheme to a pre-amplifier study,
+and keeps the chained replica timer, the NAND latch with inverters and the
+full-scale first decision. The figures in the second column are the
+reviewers', from their own decks and hand analysis, and are not rerun here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or study
+     - covered by
+     - status
+   * - R11
+     - One loop at stage 1 that nulls the final output leaves -Vos2 on the
+       stage-1 output at the end of az. The reset shorts it every cycle, and
+       at a 2.67 tau strobe Vos2 (x^2/2) e^-x / (A1 P3(x)) is left, 49 uV
+       per mV of stage-2 offset, about 65 uV sigma for an 80/2 um stage-2
+       pair.
+     - high
+     - Every stage is nulled on its own output, or the study shows another
+       scheme. Study requirement: the correction discarded by the reset,
+       at the strobe, under 10 uV per mV of each stage's raw offset.
+     - Study decks with 1 mV in series with a gate of each stage in turn,
+       through az and bit cycles at all six corners, against the R11
+       expression; later the offset Monte Carlo.
+     - open (pre-amplifier study)
+   * - R12
+     - With the cascode gates at the inputs, the pair sits at the edge of
+       triode (0.13 to 0.43 V source-drain). An 80/2 um pair at 200 uA a
+       side keeps 2.1 % to 3.1 % of a threshold offset at VREF/2, and its
+       raw sigma by the kit's mismatch is about 1.3 mV.
+     - high
+     - The budget is the simulated fraction per corner times the raw sigma
+       from the kit's mismatch, 20 uV sigma, and the study chooses the
+       topology, length and current that meet it.
+     - Study decks of the correction lost between 0 V and VREF/2 at six
+       corners; later the extracted stage-1 residual against the sizer.
+     - open (pre-amplifier study)
+   * - R13
+     - In the first decision one input can lie near VREF with the other at
+       VREF/2. Cascode gates at the average of the two inputs starve the
+       conducting side: at ss_cold, 4.5 V the stage-1 differential output
+       was 26 mV instead of 0.96 V.
+     - medium
+     - A candidate must resolve a full-scale first decision with every
+       device saturated, and the cycle bench starts with one.
+     - Study headroom deck at VREF/2, 4.5 V, ss_cold with a full-scale
+       input; later the cycle bench at every corner.
+     - open (pre-amplifier study)
+   * - R14
+     - At ss_cold, 4.5 V and VREF/2, an 80/4 um pair puts the common source
+       at 4.12 V, and a cascoded L = 4 um tail then moves by 0.38 % to 2.1 %
+       over the common-mode range.
+     - medium
+     - No fixed tail tolerance. The tail change is counted in the correction
+       lost between the two common modes, with the tail sized from the
+       final pair's common-source voltage at ss_cold.
+     - As R12.
+     - open (pre-amplifier study)
+   * - R15
+     - An 80/4 um pfet with an input-tied 80/1 um drain cascode at 200 uA
+       into 3.75 kOhm has a gain of 1.26 to 1.83 and 10.3 to 13.8 nV/rtHz
+       at the input. Even with all 30 ns amplifying, the matched-filter
+       limit is 57 uV at ss_hot against the 35 uV amplify-phase budget.
+     - high
+     - Stage 1 is sized from the noise row first (about 7 nV/rtHz at
+       125 C and a gain of at least about 3), and the common mode is then
+       handled in a way that keeps that gain. This is a requirement of the
+       study.
+     - Study noise decks (amplify phase and held) at six corners; later the
+       noise bench.
+     - open (pre-amplifier study)
+   * - R16
+     - With az in two parts, the loops of stages 2 to 4 null one output
+       together, so the stage-2 output holds about Vos2 - Vos3 at the end
+       of az. The reset discards 59 to 67 uV per mV at 2.67 tau, 16 to 19
+       at 4 tau and 7 to 8 at 5 tau.
+     - high
+     - As R11: each stored correction nulls its own stage's output, or the
+       study shows another scheme under 10 uV per mV.
+     - As R11.
+     - open (pre-amplifier study)
+   * - R17
+     - With four stage poles inside the stage-1 loop, 60 degrees of phase
+       margin needs a crossover under about 0.13/tau, so the closed loop's
+       time constant is at least 7.6 tau (about 38 ns). Half a window
+       leaves about 8 % of the offset, and 95 to 333 uV per mV from a
+       discharged Cst.
+     - high
+     - Fewer poles inside each loop, or a stated start-up of several windows
+       that the offset bench also runs, with the CI time costed again.
+     - Study convergence deck from a discharged Cst at the slowest corner;
+       later the offset bench with the stated start-up.
+     - open (pre-amplifier study)
+   * - R18
+     - The load mismatch appears at the input as 0.75 V sigma(dR/R)/A1,
+       1.35 mV sigma for 400 um2 xhigh_po loads at ss_cold with A1 = 1.83.
+       Stored at the 0 V tail current, a 2.1 % tail change at VREF/2 leaves
+       28 uV sigma, above the 20 uV budget.
+     - medium
+     - Every current-domain mismatch times the tail change is in the
+       common-mode term: the tail held to about 0.7 %, larger loads, or
+       more stage-1 gain.
+     - Study decks with a planted load mismatch at both common modes, six
+       corners.
+     - open (pre-amplifier study)
