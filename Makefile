@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := comparator16_latch comparator16_input_pair
 SIZES := spec/comparator16_cells.toml
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout test signoff study clean
 .SECONDARY:
 
 all: netlist layout
@@ -25,6 +25,10 @@ build/layout/%.gds: layout/%.tcl build/layout/%_params.tcl
 
 test:
 	python3 -m pytest -q tests
+
+# every candidate at every corner, about 20 minutes on 8 cores; not part of CI
+study:
+	arnos study --table doc/preamp_study_figures.md
 
 signoff: all
 	signoff run signoff/comparator16.toml

@@ -2,8 +2,11 @@
 
 import argparse
 import sys
+from pathlib import Path
 
-from . import cells
+import pandas
+
+from . import cells, ngspice, study
 
 
 def main(argv=None):
@@ -12,7 +15,34 @@ def main(argv=None):
     render_cells = commands.add_parser("cells", help="netlists and layout parameters of the first cells")
     render_cells.add_argument("sizes", help="sizes file, such as spec/comparator16_cells.toml")
     render_cells.add_argument("--build", default="build")
+    run_study = commands.add_parser("study", help="pre-amplifier candidates at every corner")
+    run_study.add_argument("--sizes", default=str(study.SIZES))
+    run_study.add_argument("--candidate", action="append", help="only this candidate (repeatable)")
+    run_study.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    run_study.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs")
+    run_study.add_argument("--build", default="build")
+    run_study.add_argument("--table", default=None, help="also write the markdown table here")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "study":
+        try:
+            runner = study.Study(arguments.sizes, build=arguments.build)
+            rows = runner.evaluate(arguments.candidate, arguments.corner, arguments.jobs)
+        except (cells.SizeError, study.StudyError, ngspice.SimulationError) as error:
+            print(f"arnos: {error}", file=sys.stderr)
+            return 1
+        frame = pandas.DataFrame(rows)
+        csv = Path(arguments.build) / "study" / "figures.csv"
+        frame.to_csv(csv, index=False)
+        print(csv)
+        if arguments.table:
+            note = "Decks: build/study/{name}/BENCH_CORNER_CASE/, made by `arnos study`."
+            Path(arguments.table).write_text(study.markdown(rows, note) + "\n")
+            print(arguments.table)
+        missed = [(row["candidate"], row["corner"], miss) for row in rows for miss in study.judge(row)]
+        for name, corner, miss in missed:
+            print(f"{name} {corner}: {miss}")
+        return 0
 
     if arguments.command == "cells":
         try:

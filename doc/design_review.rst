@@ -260,8 +260,9 @@ column are that reviewer's, from its own ngspice decks on the kit's models.
        between 0 V and VREF/2 under 20 uV sigma at all six corners.
      - Sizer unit test of the residual at all six corners; the offset bench
        at both common modes.
-     - open (pre-amplifier study); listed with comparator16:spec:offset
-       and arnos:study:preamp in signoff/pending
+     - study: met by the chosen stage 1 at every corner
+       (7.7 uV sigma at most); the extracted offset
+       bench is open
    * - C2
      - The inverters need not isolate the NAND latch. The StrongARM outputs
        rise together to about 2 V before they split, inside the inverters'
@@ -343,7 +344,8 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
      - Study decks with 1 mV in series with a gate of each stage in turn,
        through az and bit cycles at all six corners, against the R11
        expression; later the offset Monte Carlo.
-     - open (pre-amplifier study)
+     - study: met by the chosen local loops (3.8 uV
+       per mV at most); bench open
    * - R12
      - With the cascode gates at the inputs, the pair sits at the edge of
        triode (0.13 to 0.43 V source-drain). An 80/2 um pair at 200 uA a
@@ -355,7 +357,8 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
        topology, length and current that meet it.
      - Study decks of the correction lost between 0 V and VREF/2 at six
        corners; later the extracted stage-1 residual against the sizer.
-     - open (pre-amplifier study)
+     - study: met by the chosen stage 1 (7.7 uV
+       sigma at most); bench open
    * - R13
      - In the first decision one input can lie near VREF with the other at
        VREF/2. Cascode gates at the average of the two inputs starve the
@@ -366,7 +369,9 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
        device saturated, and the cycle bench starts with one.
      - Study headroom deck at VREF/2, 4.5 V, ss_cold with a full-scale
        input; later the cycle bench at every corner.
-     - open (pre-amplifier study)
+     - study: the full-scale first decision resolves
+       at every corner; the next decision does not
+       (see the study section)
    * - R14
      - At ss_cold, 4.5 V and VREF/2, an 80/4 um pair puts the common source
        at 4.12 V, and a cascoded L = 4 um tail then moves by 0.38 % to 2.1 %
@@ -376,7 +381,8 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
        lost between the two common modes, with the tail sized from the
        final pair's common-source voltage at ss_cold.
      - As R12.
-     - open (pre-amplifier study)
+     - study: met by the chosen stage 1 (7.7 uV
+       sigma at most); bench open
    * - R15
      - An 80/4 um pfet with an input-tied 80/1 um drain cascode at 200 uA
        into 3.75 kOhm has a gain of 1.26 to 1.83 and 10.3 to 13.8 nV/rtHz
@@ -389,7 +395,8 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
        study.
      - Study noise decks (amplify phase and held) at six corners; later the
        noise bench.
-     - open (pre-amplifier study)
+     - study: met (amplify noise 28.2 uV, held
+       25.1 uV at most); noise bench open
    * - R16
      - With az in two parts, the loops of stages 2 to 4 null one output
        together, so the stage-2 output holds about Vos2 - Vos3 at the end
@@ -399,7 +406,8 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
      - As R11: each stored correction nulls its own stage's output, or the
        study shows another scheme under 10 uV per mV.
      - As R11.
-     - open (pre-amplifier study)
+     - study: met by the chosen local loops (3.8 uV
+       per mV at most); bench open
    * - R17
      - With four stage poles inside the stage-1 loop, 60 degrees of phase
        margin needs a crossover under about 0.13/tau, so the closed loop's
@@ -411,7 +419,8 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
        that the offset bench also runs, with the CI time costed again.
      - Study convergence deck from a discharged Cst at the slowest corner;
        later the offset bench with the stated start-up.
-     - open (pre-amplifier study)
+     - study: met with the stated start-up (2.0 uV
+       at most); offset bench open
    * - R18
      - The load mismatch appears at the input as 0.75 V sigma(dR/R)/A1,
        1.35 mV sigma for 400 um2 xhigh_po loads at ss_cold with A1 = 1.83.
@@ -423,4 +432,51 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
        more stage-1 gain.
      - Study decks with a planted load mismatch at both common modes, six
        corners.
-     - open (pre-amplifier study)
+     - study: met by the chosen stage 1 (7.7 uV
+       sigma at most); bench open
+
+Pre-amplifier study
+-------------------
+
+The stage-1 topology and the cancellation scheme were chosen by a study of three
+arrangements at all six corners (doc/preamp_study.md; figures in
+doc/preamp_study_figures.md, written by ``arnos study`` in a run made here on
+2026-12-20). The chosen arrangement (``long_channel``) has a wide 1200/2 um stage-1 pair in
+weak inversion on a cascoded tail, with every stage nulled on its own output by a local
+loop whose amplifier is zeroed in the current domain while az is low. What the study showed
+for each open case:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 50 42
+
+   * - id
+     - what the study showed
+     - where
+   * - C1, R12, R14, R18
+     - The reference's L = 1 um pair on a plain tail loses up to 160 uV per mV of threshold
+       offset and 45 to 470 uV per percent of load mismatch between 0 V and VREF/2 (33 to
+       389 uV sigma). The chosen pair loses at most 22 uV per mV and 1.8 uV per percent,
+       7.7 uV sigma at most (ff_cold), with no drain cascodes.
+     - settle decks, ``lost`` column
+   * - R11, R16
+     - One loop at stage 1 leaves 17 to 45 uV per mV of stage-2 offset at the strobe. The
+       local loops leave at most 3.8 uV per mV of stage-1 offset (ss_hot). The closed form
+       of R11 gives about 1.65 times the transistor-level figure at tt on equal stages, a
+       listed miss of its unit test.
+     - cycles decks, ``reset discard`` column; tests/test_study_runs.py
+   * - R13
+     - The full-scale first decision resolves at every corner (at least 1.27 V at the
+       strobe). The decision right after a VREF/2 step of one input is wrong at every corner
+       with the chosen wide pair, which the cycle bench must check against the redundancy.
+     - cycles decks, full-scale columns
+   * - R15
+     - Stage 1 keeps a gain near 7 with no cascodes. Amplify-phase noise at most 28.2 uV and
+       held noise at most 25.1 uV, against 35 and 30.
+     - noise decks
+   * - R17
+     - Each local loop holds two poles; the stage-1 loop's closed-loop time constant is
+       about 70 ns at tt (unit test against hand calculation). From discharged storage the
+       corrections need the stated start-up (init 250 ns, zeroing 600 ns, first window
+       1.5 us), after which the error is at most 2.0 uV.
+     - settle decks, start-up columns

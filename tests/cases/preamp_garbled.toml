@@ -1,0 +1,3 @@
+switch_w = 0.42
+[unit
+w = 4

@@ -1,0 +1,86 @@
+"""Short study runs at tt whose figures are checked against a known input or a hand calculation."""
+
+import math
+
+import jinja2
+import pytest
+
+from arnos import ngspice, study
+from arnos.cells import TEMPLATES
+
+BOLTZMANN = 1.380649e-23
+CASES = study.ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def runner(tmp_path_factory):
+    return study.Study(build=tmp_path_factory.mktemp("study"))
+
+
+@pytest.fixture(scope="module")
+def open_loop(tmp_path_factory):
+    """Offsets of stage 1 alone with no window at all: the storage nodes stay at vb, so
+    nothing is corrected and the gain is low enough to stay linear. The offset steps in after
+    the start, as the input steps do, because the storage nodes float and hold their charge."""
+    single = study.Study(CASES / "preamp_stage1.toml", build=tmp_path_factory.mktemp("stage1"))
+    plants = {"base": None, "plus": 1e-3, "minus": -1e-3}
+    jobs = [(single.settle, ("long_channel", "tt"),
+             {"case": f"open_{case}", "windows": 0,
+              "plant": None if value is None else {"stage": 1, "kind": "pair", "value": f"pwl(0 0 100n 0 101n {value:g})"}})
+            for case, value in plants.items()]
+    return dict(zip(plants, study.run_all(jobs)))
+
+
+@pytest.mark.parametrize("case, expected", [("plus", -1e-3), ("minus", 1e-3)])
+def test_planted_offset_reads_back(open_loop, case, expected):
+    read = open_loop[case]["vos_low"] - open_loop["base"]["vos_low"]
+    assert read == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_hot"])
+def test_held_noise_of_one_storage_capacitor_is_kt_over_c(runner, corner, tmp_path):
+    stage = runner.candidates["long_channel"]["stages"][0]
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined)
+    deck = environment.get_template("study/ktc.sp.j2").render(
+        corner=corner, header=study.header(runner.corners[corner]), level=1.1, resistance=20e3,
+        side=stage["cst_side"])
+    figures = ngspice.figures(ngspice.run(deck, tmp_path, "ktc"), ["capacitance", "held_noise"])
+    kelvin = runner.corners[corner]["temp"] + 273.15
+    hand = math.sqrt(BOLTZMANN * kelvin / figures["capacitance"])
+    print(f"{corner}: C = {figures['capacitance'] * 1e12:.3f} pF, noise {figures['held_noise'] * 1e6:.2f} uV, "
+          f"kT/C {hand * 1e6:.2f} uV")
+    assert figures["held_noise"] == pytest.approx(hand, rel=0.05)
+
+
+def test_stage1_loop_time_constant_matches_hand(runner):
+    figures = runner.loop_step("long_channel", "tt")
+    stage = runner.candidates["long_channel"]["stages"][0]
+    capacitance = 2e-15 * (stage["cst_side"] + 0.15) ** 2
+    hand = capacitance / (figures["gm_loop"] * figures["gm_aux"] * stage["load_ohm"])
+    print(f"loop time constant {figures['tau'] * 1e9:.1f} ns, hand {hand * 1e9:.1f} ns")
+    assert figures["tau"] == pytest.approx(hand, rel=0.3)
+
+
+@pytest.mark.xfail(reason="listed miss: at tt the transistor-level residual is about 0.6 of the closed form, "
+                          "because stage 1 returns faster after the reset than its small-signal pole", strict=False)
+def test_single_loop_reset_residual_follows_the_review_expression(runner):
+    """R11: with one loop at stage 1, the reset discards Vos2 (x^2/2) e^-x / (A1 (1 - e^-x P3(x)))."""
+    name = "single_loop"
+    jobs = [(runner.cycles, (name, "tt"), {"case": "base"}),
+            (runner.cycles, (name, "tt"), {"case": "step", "static_input": study.STEP_INPUT}),
+            (runner.cycles, (name, "tt"), {"case": "pair2",
+                                           "plant": {"stage": 2, "kind": "pair", "value": study.PLANTED_VOLTS}})]
+    base, step, planted = study.run_all(jobs)
+    runs = {"cycles_base": base, "cycles_step": step}
+    at_strobe = study.strobe_gain(runs)
+    static = (step["out_static"] - base["out_static"]) / study.STEP_INPUT
+    simulated = (study.discard(planted, static, at_strobe)[0] - study.discard(base, static, at_strobe)[0])
+
+    # three equal stages: the gain ratio at the strobe gives x, the static gain gives A1
+    ratio = at_strobe / static
+    x = next(x / 1000 for x in range(1, 20000) if 1 - math.exp(-x / 1000) * (1 + x / 1000 + (x / 1000) ** 2 / 2) >= ratio)
+    stage_gain = static ** (1 / 3)
+    hand = study.PLANTED_VOLTS * (x ** 2 / 2) * math.exp(-x) / (stage_gain * ratio)
+    print(f"x = {x:.2f}, A1 = {stage_gain:.2f}: simulated {simulated * 1e6:.1f} uV, R11 {hand * 1e6:.1f} uV per mV")
+    # a positive stage-2 offset is left at the output, so the input-referred offset moves down
+    assert simulated == pytest.approx(-hand, rel=0.3)

@@ -13,8 +13,11 @@ Two central cells are drawn and signed off so far: the latch
 output and a NAND SR latch) and the
 stage-1 input pair (comparator16_input_pair, a common-centroid PMOS pair with
 dummies and an n-well guard ring). Their sizes in spec/comparator16_cells.toml
-are provisional and were chosen by hand. The sizer, the benches and the rest of
-the comparator are not built yet, and signoff/pending lists every open item.
+are provisional and were chosen by hand. The pre-amplifier's arrangement was chosen
+by a study of three candidates at all six corners (doc/preamp_study.md, run by
+`make study`), whose chosen netlist templates are in templates/preamp with the
+study's provisional sizes in spec/preamp_study.toml. The sizer, the benches and the
+rest of the comparator are not built yet, and signoff/pending lists every open item.
 
 ## Set-up
 
@@ -32,7 +35,9 @@ The tests:
     python3 -m venv build/venv && build/venv/bin/pip install -e ".[test]" && PATH=$PWD/build/venv/bin:$PATH make all test
 
 `make test` runs `python3 -m pytest -q tests`. Its extracted-netlist tests call
-`signoff extract` on the layouts that `make all` draws.
+`signoff extract` on the layouts that `make all` draws. `make study` reruns the
+pre-amplifier study (about 20 minutes on 8 cores) and rewrites
+doc/preamp_study_figures.md; CI does not run it.
 
 ## Sign-off
 
