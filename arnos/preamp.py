@@ -121,15 +121,28 @@ def read(path):
     return candidates
 
 
-def render(candidate, source, plant=None, expose=False, resistors=None):
-    """The candidate's netlist; plant = {stage, kind, value} puts one known mismatch in it."""
+def xhigh_po_scale(temp, res="nom"):
+    """Resistance of xhigh_po at temp over its 25 C value, from the kit's tc1 and tc2.
+
+    ngspice drops the temperature coefficients of the kit's xhigh_po body, which is an
+    expression resistor, so the study lengthens or shortens the loads by this factor.
+    """
+    sheet = SHEET_XHIGH_PO + {"nom": 0.0, "high": 300.0, "low": -300.0}[res]
+    delta = temp - 25.0
+    return 1 + (-1.47e-3 - 5e-7 * sheet) * delta + 2.7e-6 * delta ** 2
+
+
+def render(candidate, source, plant=None, expose=False, resistors=None, load_scale=1.0):
+    """The candidate's netlist; plant = {stage, kind, value} puts one known mismatch in it,
+    and load_scale multiplies every xhigh_po length."""
     if plant is not None and plant.get("kind") not in ("pair", "beta", "load", "loop"):
         raise SizeError(f"unknown planted mismatch {plant!r}")
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     return environment.get_template("preamp/preamp.spice.j2").render(
-        source=Path(source).as_posix(), plant=plant, expose=expose, resistors=resistors or {}, **candidate)
+        source=Path(source).as_posix(), plant=plant, expose=expose, resistors=resistors or {},
+        load_scale=load_scale, **candidate)
 
 
 def write(path, build):

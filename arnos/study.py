@@ -27,7 +27,7 @@ WINDOW_NS = 200.0
 LONG_WINDOW_NS = 1500.0
 GAP_NS = 1.0
 EDGE_NS = 0.1
-INPUT_EDGE_NS = 1.0
+INPUT_EDGE_NS = 2.0
 SETTLE_NS = 80.0
 RAMP_NS = 100.0
 STEP_INPUT = 50e-6
@@ -40,7 +40,8 @@ CYCLES = 6
 LSB = 5.0 / 65536
 PLANTED_VOLTS = 1e-3
 PLANTED_SHARE = 0.01
-START_WINDOW_NS = 1500.0
+START_WINDOW_NS = 5000.0
+OBSERVED_STAGE = 3
 NOISE_FROM_HZ = 1e5
 NOISE_TO_HZ = 1e11
 
@@ -52,6 +53,10 @@ class StudyError(RuntimeError):
 
 
 class NoGain(StudyError):
+    pass
+
+
+class FailedRun(StudyError):
     pass
 
 
@@ -139,12 +144,16 @@ class Study:
         self._references = {}
         self._lock = threading.Lock()
 
-    def netlist(self, name, folder, plant=None, expose=False):
+    def netlist(self, name, folder, corner_name, plant=None, expose=False, resistors=None):
+        """The candidate's netlist in the run folder, its loads scaled to the corner's temperature."""
         source = self.sizes.resolve()
         if source.is_relative_to(ROOT):
             source = source.relative_to(ROOT)
-        path = Path(folder) / f"{name}.spice"
-        path.write_text(preamp.render(self.candidates[name], source, plant=plant, expose=expose))
+        corner = self.corners[corner_name]
+        path = Path(folder) / f"{name}{'_exposed' if expose else ''}.spice"
+        path.write_text(preamp.render(self.candidates[name], source, plant=plant, expose=expose,
+                                      resistors=resistors,
+                                      load_scale=preamp.xhigh_po_scale(corner["temp"], corner["res"])))
         return path
 
     def folder(self, name, bench, corner, case):
@@ -185,7 +194,7 @@ class Study:
             folder = self.folder(name, "bias", corner_name, "op")
             self._references[key] = self.run(
                 "bias_op", folder, ["reference"], cell=name, corner=corner_name, header=header(corner),
-                netlist=self.netlist(name, folder).name, vdd=corner["vdd"])["reference"]
+                netlist=self.netlist(name, folder, corner_name).name, vdd=corner["vdd"])["reference"]
         return self._references[key]
 
     def initial(self, name, corner_name, discharged):
@@ -216,8 +225,9 @@ class Study:
         names += [f"held{index}" for index in range(1, len(held) + 1)]
         figures = self.run(
             "settle", folder, names, cell=name, corner=corner_name, header=header(corner),
-            netlist=self.netlist(name, folder, plant=plant).name, vdd=vdd, az=az, azb=azb,
+            netlist=self.netlist(name, folder, corner_name, plant=plant).name, vdd=vdd, az=az, azb=azb,
             common_mode=common_mode, half_input=half, initial=self.initial(name, corner_name, discharged),
+            observe=observed(candidate),
             init=f"pwl({pwl([(0, vdd), (INIT_NS, vdd), (INIT_NS + EDGE_NS, 0)])})" if discharged else 0,
             held=held, step_input=STEP_INPUT, t=times, stop=times["zero_high"] + 5, step=0.5)
         figures["held"] = {node: figures.pop(f"held{index}") for index, (node, _) in enumerate(held, 1)}
@@ -249,22 +259,17 @@ class Study:
         names = ["out_static", "idd"] + [f"strobe{index}" for index in range(1, len(inputs) + 1)]
         figures = self.run(
             "cycles", folder, names, cell=name, corner=corner_name, header=header(corner),
-            netlist=self.netlist(name, folder, plant=plant).name, vdd=vdd, az=az, azb=azb,
+            netlist=self.netlist(name, folder, corner_name, plant=plant).name, vdd=vdd, az=az, azb=azb,
             reset=pwl(reset), common_mode=pwl(common_mode), half_input=pwl(half), static=static,
-            initial=self.initial(name, corner_name, False),
+            initial=self.initial(name, corner_name, False), observe=observed(self.candidates[name]),
             strobes=strobes, cycles_from=first, stop=end, step=0.5)
         figures["strobes"] = [figures.pop(f"strobe{index}") for index in range(1, len(inputs) + 1)]
         return figures
 
 
-    def exposed(self, name, folder, resistors=None):
-        candidate = self.candidates[name]
-        source = self.sizes.resolve()
-        if source.is_relative_to(ROOT):
-            source = source.relative_to(ROOT)
-        path = Path(folder) / f"{name}_exposed.spice"
-        path.write_text(preamp.render(candidate, source, expose=True, resistors=resistors))
-        return path.name, " ".join(storage_nodes(candidate))
+    def exposed(self, name, folder, corner_name, resistors=None):
+        path = self.netlist(name, folder, corner_name, expose=True, resistors=resistors)
+        return path.name, " ".join(storage_nodes(self.candidates[name]))
 
     def noise(self, name, corner_name, held, gain_strobe):
         """Amplify-phase noise referred by the gain at the strobe, and the noise held on every Cst."""
@@ -279,9 +284,10 @@ class Study:
         zeroing = [node for node in storage_nodes(candidate) if node.startswith("z")]
 
         folder = self.folder(name, "noise", corner_name, "amplify")
-        netlist, ports = self.exposed(name, folder)
+        netlist, ports = self.exposed(name, folder, corner_name)
         amplify = self.run("noise_amplify", folder, ["gain_dc", "out_noise"] + [f"rho{k}" for k in stages],
                            netlist=netlist, ports=ports, common_mode=0.0, stages=stages,
+                           observe=[node.replace("xdut.", "xdut.") for node in observed(candidate)],
                            held=[(node, held[node]) for node in storage], **common)
         if abs(gain_strobe) < 1:
             raise NoGain(f"no gain at the strobe ({gain_strobe:.3g}) to refer the noise by")
@@ -290,14 +296,14 @@ class Study:
         # window: ga nodes driven by their loops, the zeroing charge held
         window_switches = [(f"l{k}_{s}", f"xl{k}.x{s}") for k in looped for s in ("s1", "s2", "s3", "s3n")]
         folder = self.folder(name, "noise", corner_name, "switches_window")
-        netlist, ports = self.exposed(name, folder)
+        netlist, ports = self.exposed(name, folder, corner_name)
         window_held = [(node, held[node]) for node in zeroing]
         switch = self.run("switch_op", folder, [f"r_{s}" for s, _ in window_switches], netlist=netlist,
                           ports=ports, state="window", az=vdd, azb=0, held=window_held, devices=window_switches,
                           **common)
         resistors = {key_of(s): switch[f"r_{s}"] for s, _ in window_switches}
         folder = self.folder(name, "noise", corner_name, "held_window")
-        netlist, ports = self.exposed(name, folder, resistors)
+        netlist, ports = self.exposed(name, folder, corner_name, resistors)
         weights = []
         for k in stages:
             weights += [(f"ga{k}p", amplify[f"rho{k}"]), (f"ga{k}n", -amplify[f"rho{k}"])]
@@ -310,7 +316,7 @@ class Study:
             # zeroing phase: z nodes driven, the Cst charge held
             zero_switches = [(f"l{k}_{s}", f"xl{k}.x{s}") for k in looped for s in ("s4", "s4n", "s7", "s7n")]
             folder = self.folder(name, "noise", corner_name, "switches_zeroing")
-            netlist, ports = self.exposed(name, folder)
+            netlist, ports = self.exposed(name, folder, corner_name)
             zero_held = [(node, held[node]) for node in storage]
             switch = self.run("switch_op", folder, [f"r_{s}" for s, _ in zero_switches], netlist=netlist,
                               ports=ports, state="zeroing", az=0, azb=vdd, held=zero_held,
@@ -321,7 +327,7 @@ class Study:
                 share = (window[f"t_z{k}p"] - window[f"t_z{k}n"]) / 2
                 weights += [(f"z{k}p", share), (f"z{k}n", -share)]
             folder = self.folder(name, "noise", corner_name, "held_zeroing")
-            netlist, ports = self.exposed(name, folder, resistors)
+            netlist, ports = self.exposed(name, folder, corner_name, resistors)
             zero = self.run("noise_held", folder, ["held_noise"], netlist=netlist, ports=ports,
                             state="zeroing", az=0, azb=vdd, held=zero_held, weights=weights, **common)
             zero_noise = zero["held_noise"]
@@ -334,7 +340,7 @@ class Study:
         corner = self.corners[corner_name]
         candidate = self.candidates[name]
         folder = self.folder(name, "headroom", corner_name, "half_vref")
-        netlist, ports = self.exposed(name, folder)
+        netlist, ports = self.exposed(name, folder, corner_name)
         devices = []
         for k, stage in enumerate(candidate["stages"], 1):
             names = ["xma", "xmb", "xmt"] + (["xmtc"] if stage["tail_cascode"] else [])
@@ -358,7 +364,7 @@ class Study:
         az, azb, start, stop = phases(vdd, ZERO_NS, LONG_WINDOW_NS)
         plant = {"stage": 1, "kind": "pair", "value": f"pwl(0 0 {step:g}n 0 {step + EDGE_NS:g}n {PLANTED_VOLTS:g})"}
         return self.run("loop_step", folder, ["tau", "gm_loop", "gm_aux"], cell=name, corner=corner_name,
-                        header=header(corner), netlist=self.netlist(name, folder, plant=plant).name, vdd=vdd,
+                        header=header(corner), netlist=self.netlist(name, folder, corner_name, plant=plant).name, vdd=vdd,
                         az=az, azb=azb, initial=self.initial(name, corner_name, False), step=step,
                         early=step + early_ns, late=step + late_ns, stop=step + late_ns + 5)
 
@@ -396,10 +402,12 @@ class Study:
                     keys.append((name, corner, key))
                     jobs.append(job)
         results = {}
-        for key, result in zip(keys, run_all(jobs, workers)):
+        for key, result in zip(keys, run_all(jobs, workers, keep=ngspice.SimulationError)):
             results.setdefault(key[:2], {})[key[2]] = result
         second, second_keys = [], []
         for (name, corner), runs in results.items():
+            if any(isinstance(runs[key], Exception) for key in ("settle_base", "cycles_base", "cycles_step")):
+                continue
             held = runs["settle_base"]["held"]
             gain = strobe_gain(runs)
             if abs(gain) >= 1:
@@ -422,61 +430,102 @@ class Study:
                 row.setdefault(figure, math.nan)
             row["reset_case"] = row["margin_device"] = "-"
             row["area_um2"] = area_um2(self.candidates[name], self.candidates[name]["unit"])
-            row["idd_ma"] = runs["cycles_base"]["idd"] * 1e3
+            base = runs.get("cycles_base")
+            row["idd_ma"] = math.nan if isinstance(base, Exception) else base["idd"] * 1e3
             return row
 
     def _row(self, name, corner, runs):
+        if isinstance(runs.get("cycles_base"), Exception) or isinstance(runs.get("cycles_step"), Exception):
+            raise NoGain(f"the bit-cycle run failed: {runs.get('cycles_base') or runs.get('cycles_step')}")
         if "noise" not in runs:
             raise NoGain(f"no gain at the strobe: the output sits at {runs['cycles_base']['strobes'][-1]:.3g} V")
         candidate = self.candidates[name]
         first = candidate["stages"][0]
         mismatch = kit_mismatch()
-        settle = {key[len("settle_"):]: value for key, value in runs.items() if key.startswith("settle_")}
-        lost = {kind: settle[kind]["lost"] - settle["base"]["lost"] for kind in ("pair", "beta", "load")}
-        vth_sigma = math.sqrt(2) * mismatch["vth"] / math.sqrt(first["w"] * first["l"])
-        load_sigma = math.sqrt(2) * mismatch["res"] / math.sqrt(WIDTH_XHIGH_PO * first["load_l"])
-        row = {"candidate": name, "corner": corner}
-        row["gain_dc"] = settle["base"]["gain_low"]
+        row = {"candidate": name, "corner": corner, "note": ""}
+        failures = []
+
+        def part(figures, compute):
+            """Fill some figures; a failed run leaves them without a value and says so."""
+            try:
+                row.update(compute())
+            except FailedRun as error:
+                failures.append(str(error))
+                row.update({figure: math.nan for figure in figures})
+
+        def need(key):
+            value = runs.get(key)
+            if value is None or isinstance(value, Exception):
+                raise FailedRun(f"{key}: {value or 'not run'}")
+            return value
+
+        static_gain = (need("cycles_step")["out_static"] - need("cycles_base")["out_static"]) / STEP_INPUT
         row["gain_strobe"] = strobe_gain(runs)
-        row["vos_uv"] = settle["base"]["vos_low"] * 1e6
-        row.update({key: value for key, value in runs["noise"].items() if key != "gain_dc_op"})
-        row["cm_vth_uv_per_mv"] = lost["pair"] / PLANTED_VOLTS * 1e-3 * 1e6
-        row["cm_beta_uv_per_pct"] = lost["beta"] / (PLANTED_SHARE * 100) * 1e6
-        row["cm_load_uv_per_pct"] = lost["load"] / (PLANTED_SHARE * 100) * 1e6
-        # the kit's mismatch model has no current-factor term, so that term is zero here
-        row["cm_sigma_uv"] = math.hypot(row["cm_vth_uv_per_mv"] * vth_sigma * 1e3,
-                                        row["cm_load_uv_per_pct"] * load_sigma * 100)
-        static_gain = (runs["cycles_step"]["out_static"] - runs["cycles_base"]["out_static"]) / STEP_INPUT
         if abs(static_gain) < 1 or abs(row["gain_strobe"]) < 1:
             raise NoGain(f"no gain after the window: the output sits at {runs['cycles_base']['out_static']:.3g} V")
-        base = discard(runs["cycles_base"], static_gain, row["gain_strobe"])
-        discards, statics = [], []
-        for case, plant in stage_kinds(candidate):
-            lost_at_strobe, static = discard(runs[f"cycles_{case}"], static_gain, row["gain_strobe"])
-            discards.append((case, (lost_at_strobe - base[0]) / (plant["value"] * 1e3) * 1e6))
-            statics.append((case, (static - base[1]) / (plant["value"] * 1e3) * 1e6))
-        row["reset_case"], row["reset_uv_per_mv"] = largest(discards)
-        row["static_case"], row["static_uv_per_mv"] = largest(statics)
-        row["start1_err_uv"] = (settle["start1"]["vos_low"] - settle["pair"]["vos_low"]) * 1e6
-        row["start_err_uv"] = (settle["start"]["vos_low"] - settle["steady"]["vos_low"]) * 1e6
-        row.update(runs["headroom"])
-        # the decisions of the full-scale run, each with the sign it must have
-        first, after, fine = runs["cycles_full"]["strobes"]
-        row["full_scale_mv"] = first * 1e3
-        row["after_full_scale_mv"] = -after * 1e3
-        row["fine_after_mv"] = fine * 1e3
+        part(["gain_dc", "vos_uv"], lambda: {"gain_dc": need("settle_base")["gain_low"],
+                                             "vos_uv": need("settle_base")["vos_low"] * 1e6})
+        row.update({key: value for key, value in runs["noise"].items() if key != "gain_dc_op"})
+
+        def common_mode():
+            lost = {kind: need(f"settle_{kind}")["lost"] - need("settle_base")["lost"]
+                    for kind in ("pair", "beta", "load")}
+            vth_sigma = math.sqrt(2) * mismatch["vth"] / math.sqrt(first["w"] * first["l"])
+            load_sigma = math.sqrt(2) * mismatch["res"] / math.sqrt(WIDTH_XHIGH_PO * first["load_l"])
+            figures = {"cm_vth_uv_per_mv": lost["pair"] / PLANTED_VOLTS * 1e-3 * 1e6,
+                       "cm_beta_uv_per_pct": lost["beta"] / (PLANTED_SHARE * 100) * 1e6,
+                       "cm_load_uv_per_pct": lost["load"] / (PLANTED_SHARE * 100) * 1e6}
+            # the kit's mismatch model has no current-factor term, so that term is zero here
+            figures["cm_sigma_uv"] = math.hypot(figures["cm_vth_uv_per_mv"] * vth_sigma * 1e3,
+                                                figures["cm_load_uv_per_pct"] * load_sigma * 100)
+            return figures
+        part(["cm_vth_uv_per_mv", "cm_beta_uv_per_pct", "cm_load_uv_per_pct", "cm_sigma_uv"], common_mode)
+
+        def reset():
+            base = discard(need("cycles_base"), static_gain, row["gain_strobe"])
+            discards, statics = [], []
+            for case, plant in stage_kinds(candidate):
+                lost_at_strobe, static = discard(need(f"cycles_{case}"), static_gain, row["gain_strobe"])
+                discards.append((case, (lost_at_strobe - base[0]) / (plant["value"] * 1e3) * 1e6))
+                statics.append((case, (static - base[1]) / (plant["value"] * 1e3) * 1e6))
+            return dict(zip(("reset_case", "reset_uv_per_mv", "static_case", "static_uv_per_mv"),
+                            largest(discards) + largest(statics)))
+        part(["reset_uv_per_mv", "static_uv_per_mv"], reset)
+        row.setdefault("reset_case", "-")
+        part(["start1_err_uv"], lambda: {
+            "start1_err_uv": (need("settle_start1")["vos_low"] - need("settle_pair")["vos_low"]) * 1e6})
+        part(["start_err_uv"], lambda: {
+            "start_err_uv": (need("settle_start")["vos_low"] - need("settle_steady")["vos_low"]) * 1e6})
+        part(["margin_mv"], lambda: dict(need("headroom")))
+        row.setdefault("margin_device", "-")
+
+        def full_scale():
+            # the decisions of the full-scale run, each with the sign it must have
+            first_decision, after, fine = need("cycles_full")["strobes"]
+            return {"full_scale_mv": first_decision * 1e3, "after_full_scale_mv": -after * 1e3,
+                    "fine_after_mv": fine * 1e3}
+        part(["full_scale_mv", "after_full_scale_mv", "fine_after_mv"], full_scale)
         row["idd_ma"] = runs["cycles_base"]["idd"] * 1e3
         row["area_um2"] = area_um2(candidate, self.candidates[name]["unit"])
+        row["note"] = "; ".join(failures)
         return row
 
 
+def observed(candidate):
+    """The output the benches read: that of stage OBSERVED_STAGE, or the last one. Past the
+    third stage the DC gain reaches 16,000 at ss_cold and a 50 uV offset would saturate it."""
+    if len(candidate["stages"]) > OBSERVED_STAGE:
+        return f"xdut.o{OBSERVED_STAGE}p", f"xdut.o{OBSERVED_STAGE}n"
+    return "outp", "outn"
+
+
 def stage_kinds(candidate):
-    """Planted cases of the reset runs: a pair offset in every stage, and a loop-amplifier offset
-    in every stage with a local loop."""
-    cases = [(f"pair{k}", {"stage": k, "kind": "pair", "value": PLANTED_VOLTS})
-             for k in range(1, len(candidate["stages"]) + 1)]
+    """Planted cases of the reset runs: a pair offset in every observed stage, and a
+    loop-amplifier offset in every observed stage with a local loop."""
+    stages = list(enumerate(candidate["stages"], 1))[:OBSERVED_STAGE]
+    cases = [(f"pair{k}", {"stage": k, "kind": "pair", "value": PLANTED_VOLTS}) for k, _ in stages]
     cases += [(f"loop{k}", {"stage": k, "kind": "loop", "value": PLANTED_VOLTS})
-              for k, stage in enumerate(candidate["stages"], 1) if "loop" in stage]
+              for k, stage in stages if "loop" in stage]
     return cases
 
 
@@ -600,6 +649,9 @@ def markdown(rows, deck_note):
             cells = [form.format(row[figure]) for figure, _, form in COLUMNS]
             lines.append(f"| {row['corner']} | " + " | ".join(cells) + " |")
         lines.append("")
+        notes = [(row["corner"], row["note"]) for row in candidate_rows if row.get("note")]
+        if notes:
+            lines += ["Runs that gave no figure:", ""] + [f"- {corner}: {note}" for corner, note in notes] + [""]
         misses = [(row["corner"], miss) for row in candidate_rows for miss in judge(row)]
         if misses:
             lines.append("Budgets missed:")
@@ -612,9 +664,16 @@ def markdown(rows, deck_note):
     return "\n".join(lines)
 
 
-def run_all(jobs, workers=None):
-    """Run (callable, args, kwargs) jobs, one ngspice process each, on the given number of workers."""
+def run_all(jobs, workers=None, keep=()):
+    """Run (callable, args, kwargs) jobs, one ngspice process each, on the given number of workers.
+    An exception of a kind in keep is returned in place of that job's result; any other is raised."""
     workers = workers or os.cpu_count() or 1
     with ThreadPoolExecutor(workers) as pool:
         futures = [pool.submit(function, *args, **kwargs) for function, args, kwargs in jobs]
-        return [future.result() for future in futures]
+        results = []
+        for future in futures:
+            try:
+                results.append(future.result())
+            except keep as error:
+                results.append(error)
+        return results

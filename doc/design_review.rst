@@ -261,7 +261,7 @@ column are that reviewer's, from its own ngspice decks on the kit's models.
      - Sizer unit test of the residual at all six corners; the offset bench
        at both common modes.
      - study: met by the chosen stage 1 at every corner
-       (7.7 uV sigma at most); the extracted offset
+       (6.2 uV sigma at most); the extracted offset
        bench is open
    * - C2
      - The inverters need not isolate the NAND latch. The StrongARM outputs
@@ -344,7 +344,7 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
      - Study decks with 1 mV in series with a gate of each stage in turn,
        through az and bit cycles at all six corners, against the R11
        expression; later the offset Monte Carlo.
-     - study: met by the chosen local loops (3.8 uV
+     - study: met by the chosen local loops (1.9 uV
        per mV at most); bench open
    * - R12
      - With the cascode gates at the inputs, the pair sits at the edge of
@@ -357,7 +357,7 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
        topology, length and current that meet it.
      - Study decks of the correction lost between 0 V and VREF/2 at six
        corners; later the extracted stage-1 residual against the sizer.
-     - study: met by the chosen stage 1 (7.7 uV
+     - study: met by the chosen stage 1 (6.2 uV
        sigma at most); bench open
    * - R13
      - In the first decision one input can lie near VREF with the other at
@@ -381,7 +381,7 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
        lost between the two common modes, with the tail sized from the
        final pair's common-source voltage at ss_cold.
      - As R12.
-     - study: met by the chosen stage 1 (7.7 uV
+     - study: met by the chosen stage 1 (6.2 uV
        sigma at most); bench open
    * - R15
      - An 80/4 um pfet with an input-tied 80/1 um drain cascode at 200 uA
@@ -395,8 +395,8 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
        study.
      - Study noise decks (amplify phase and held) at six corners; later the
        noise bench.
-     - study: met (amplify noise 28.2 uV, held
-       25.1 uV at most); noise bench open
+     - study: met (amplify noise 24.8 uV, held
+       16.7 uV at most); noise bench open
    * - R16
      - With az in two parts, the loops of stages 2 to 4 null one output
        together, so the stage-2 output holds about Vos2 - Vos3 at the end
@@ -406,7 +406,7 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
      - As R11: each stored correction nulls its own stage's output, or the
        study shows another scheme under 10 uV per mV.
      - As R11.
-     - study: met by the chosen local loops (3.8 uV
+     - study: met by the chosen local loops (1.9 uV
        per mV at most); bench open
    * - R17
      - With four stage poles inside the stage-1 loop, 60 degrees of phase
@@ -419,7 +419,7 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
        that the offset bench also runs, with the CI time costed again.
      - Study convergence deck from a discharged Cst at the slowest corner;
        later the offset bench with the stated start-up.
-     - study: met with the stated start-up (2.0 uV
+     - study: met with the stated start-up (1.4 uV
        at most); offset bench open
    * - R18
      - The load mismatch appears at the input as 0.75 V sigma(dR/R)/A1,
@@ -432,7 +432,7 @@ reviewers', from their own decks and hand analysis, and are not rerun here.
        more stage-1 gain.
      - Study decks with a planted load mismatch at both common modes, six
        corners.
-     - study: met by the chosen stage 1 (7.7 uV
+     - study: met by the chosen stage 1 (6.2 uV
        sigma at most); bench open
 
 Pre-amplifier study
@@ -441,10 +441,11 @@ Pre-amplifier study
 The stage-1 topology and the cancellation scheme were chosen by a study of three
 arrangements at all six corners (doc/preamp_study.md; figures in
 doc/preamp_study_figures.md, written by ``arnos study`` in a run made here on
-2026-12-20). The chosen arrangement (``long_channel``) has a wide 1200/2 um stage-1 pair in
-weak inversion on a cascoded tail, with every stage nulled on its own output by a local
-loop whose amplifier is zeroed in the current domain while az is low. What the study showed
-for each open case:
+2026-12-20, with the resistor temperature coefficient of case P4 applied). The chosen
+arrangement (``long_channel``) has a wide 1200/2 um stage-1 pair at low current density
+on a cascoded tail, with every stage nulled on its own output by a slow local loop whose
+amplifier is zeroed in the current domain while az is low. What the study showed for each
+open case:
 
 .. list-table::
    :header-rows: 1
@@ -454,29 +455,109 @@ for each open case:
      - what the study showed
      - where
    * - C1, R12, R14, R18
-     - The reference's L = 1 um pair on a plain tail loses up to 160 uV per mV of threshold
-       offset and 45 to 470 uV per percent of load mismatch between 0 V and VREF/2 (33 to
-       389 uV sigma). The chosen pair loses at most 22 uV per mV and 1.8 uV per percent,
-       7.7 uV sigma at most (ff_cold), with no drain cascodes.
+     - The reference's L = 1 um pair on a plain tail loses up to 280 uV per mV of threshold
+       offset and 43 to 650 uV per percent of load mismatch between 0 V and VREF/2 (34 to
+       581 uV sigma). The chosen pair loses at most 18 uV per mV and 1.5 uV per percent,
+       6.2 uV sigma at most (ff_cold), with no drain cascodes.
      - settle decks, ``lost`` column
    * - R11, R16
-     - One loop at stage 1 leaves 17 to 45 uV per mV of stage-2 offset at the strobe. The
-       local loops leave at most 3.8 uV per mV of stage-1 offset (ss_hot). The closed form
-       of R11 gives about 1.65 times the transistor-level figure at tt on equal stages, a
-       listed miss of its unit test.
+     - One loop at stage 1 leaves 16 to 35 uV per mV of stage-2 offset at the strobe. The
+       local loops leave at most 1.9 uV per mV of the offset of any of the first three
+       stages or their loop amplifiers. The closed form of R11 gives about 1.65 times the
+       transistor-level figure at tt on equal stages, a listed miss of its unit test.
      - cycles decks, ``reset discard`` column; tests/test_study_runs.py
    * - R13
-     - The full-scale first decision resolves at every corner (at least 1.27 V at the
+     - The full-scale first decision resolves at every corner (at least 1.11 V at the
        strobe). The decision right after a VREF/2 step of one input is wrong at every corner
-       with the chosen wide pair, which the cycle bench must check against the redundancy.
+       with the chosen wide pair (case P1 below).
      - cycles decks, full-scale columns
    * - R15
-     - Stage 1 keeps a gain near 7 with no cascodes. Amplify-phase noise at most 28.2 uV and
-       held noise at most 25.1 uV, against 35 and 30.
+     - Stage 1 keeps a gain near 7 with no cascodes. Amplify-phase noise at most 24.8 uV and
+       held noise at most 16.7 uV, against 35 and 30.
      - noise decks
    * - R17
-     - Each local loop holds two poles; the stage-1 loop's closed-loop time constant is
-       about 70 ns at tt (unit test against hand calculation). From discharged storage the
-       corrections need the stated start-up (init 250 ns, zeroing 600 ns, first window
-       1.5 us), after which the error is at most 2.0 uV.
+     - Each local loop holds two poles. Loops fast enough to start in one short window rang
+       at the cold corners, so the loops are slow and the stated start-up has a 5 us first
+       window (init 250 ns, zeroing 600 ns), after which the error is at most 1.4 uV.
      - settle decks, start-up columns
+
+Review of the chosen pre-amplifier
+----------------------------------
+
+The chosen arrangement was reviewed by one reviewer who had only the requirements, the
+plan and the study document, and who built its own stage-1 decks on the kit's models. The
+decks are kept in doc/review/preamp as it left them; its stage 1 is the 800/2 um pair of an
+earlier draft of the study document, which was corrected to the 1200/2 um pair that the
+study's figures come from (P5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+     - status
+   * - P1
+     - After a full-scale first decision, the inp gate falls by VREF/2. The off device's
+       gate capacitance in accumulation pulls the common source below both gates, and the
+       200 uA tail needs 31 to 43 ns to restore it, so at the strobe the pair carries under
+       half its current. The 1-LSB signal is mostly lost, and the auxiliary current, which
+       keeps flowing, leaves the stored correction uncancelled: with 1 mV planted at a
+       stage-1 gate the next decision is wrong by 0.1 to 1.2 mV at every corner
+       (reviewer's decks, ideal tail). The study's mismatch-free column showed only the
+       sign.
+     - high
+     - Not fixed in this study. The common source must be restored during rst, by a tail
+       boost of about 1.5 mA while rst is high or by a clamp that pulls it up to a replica
+       of the input common mode plus Vsg. A 400 uA boost on the 800/2 pair was tried in
+       the study's development and did not restore the next decision at tt. Deriving the
+       auxiliary current from the stage-1 tail would remove the offset term but not the
+       lost signal.
+     - Cycle bench: the decision after the full-scale one, with mismatch, at every corner;
+       the stage-1 common-source error at the fall of rst.
+     - open; listed with comparator16:spec:decision_time
+   * - P2
+     - With the study's noise figures, a quarter Cst doubles the held noise to at most
+       55.3 uV with the latch term (ff_hot), under the 60 uV row, so the fault
+       quarter_storage_cap would not fail spec:noise at any corner.
+     - medium
+     - No fix: the design is not made weaker for a fault. The fault is kept and its miss
+       listed when its entry is added; the final sizing's margin is printed then.
+     - Fault entry quarter_storage_cap with the noise bench.
+     - open; expected miss listed with arnos:fault:quarter_storage_cap
+   * - P3
+     - The offset budget assumed a zero mean. With the study's systematic offsets (tt
+       -20.3, ss_hot -10.7, ff_cold -35.2 uV) and 38 uV sigma, all 120 samples pass with
+       93 %, not 99 %. Holding 99 % needs 32.5 uV sigma.
+     - medium
+     - The sizer budgets sigma against each corner's mean at both common modes, and the
+       study's systematic figure at VREF/2 is to be reported with it.
+     - Sizer unit test; offset Monte Carlo.
+     - open; listed with comparator16:spec:offset
+   * - P4
+     - ngspice drops the temperature coefficients of the kit's xhigh_po body, which is an
+       expression resistor: a 5 kOhm load reads 4989 Ohm at 125 C and 4997 Ohm at -40 C,
+       where the card's tc1 and tc2 give 0.78 and 1.17 times the 25 C value. Every hot
+       and cold figure of the first study run used loads with no temperature coefficient.
+     - low
+     - The study now scales every xhigh_po length by the card's polynomial at the corner's
+       temperature and resistor corner, and its figures were run again. With the
+       coefficient applied, the first loop sizing rang at the cold corners, so the loops
+       were slowed and the start-up window lengthened (case R17 above). Sign-off simulates
+       in the same ngspice and cannot see the coefficient, which is a tool row on the
+       pending list.
+     - tests/test_study.py (scale against the card); tests/test_study_runs.py (ngspice still
+       drops the coefficient)
+     - fixed in the study; tool row open
+   * - P5
+     - The study document named an 800/2 um pair in weak inversion while its figures come
+       from a 1200/2 um pair, and the reviewer's operating points put gm/ID at 11 to 16,
+       moderate inversion.
+     - low
+     - The document now names the 1200/2 um pair and says moderate inversion. The sizer
+       takes gm/ID from its tables.
+     - doc/preamp_study.md
+     - fixed

@@ -113,3 +113,72 @@ def test_nominal_sizes_match_the_kit():
     assert preamp.load_length(10e3) == pytest.approx((10e3 - 53.2) * 5.674 / 2000 + 0.0592)
     side = preamp.mim_side(2e-12)
     assert 2e-15 * (side + 0.15) ** 2 == pytest.approx(2e-12)
+
+
+@pytest.mark.parametrize("temp, res, hand", [
+    (125.0, "nom", 1 - 2.47e-3 * 100 + 2.7e-6 * 100 ** 2),
+    (-40.0, "nom", 1 + 2.47e-3 * 65 + 2.7e-6 * 65 ** 2),
+    (125.0, "high", 1 - 2.62e-3 * 100 + 2.7e-6 * 100 ** 2),
+    (25.0, "low", 1.0),
+])
+def test_load_scale_follows_the_kit_temperature_coefficients(temp, res, hand):
+    assert preamp.xhigh_po_scale(temp, res) == pytest.approx(hand, rel=1e-9)
+
+
+def test_load_scale_rejects_an_unknown_resistor_corner():
+    with pytest.raises(KeyError):
+        preamp.xhigh_po_scale(27.0, "nokit")
+
+
+def _runs(candidate):
+    """Figures of every run of one row, as a study run would leave them."""
+    settle = {"gain_low": 1000.0, "vos_low": -20e-6, "lost": 1e-6, "held": {}}
+    cycles = {"out_static": 0.02, "idd": 5e-4, "strobes": [0.01] * 3}
+    runs = {f"settle_{case}": dict(settle) for case in ("base", "pair", "beta", "load", "start1", "start", "steady")}
+    runs["settle_pair"] = dict(settle, lost=3e-6)
+    runs["cycles_base"] = cycles
+    runs["cycles_step"] = dict(cycles, out_static=0.07, strobes=[0.03] * 3)
+    for case, _ in study.stage_kinds(candidate):
+        runs[f"cycles_{case}"] = dict(cycles)
+    runs["cycles_full"] = dict(cycles, strobes=[1.2, -0.05, 0.04])
+    runs["noise"] = {"gain_dc_op": 1000.0, "vn_amplify_uv": 20.0, "vn_held_window_uv": 20.0,
+                     "vn_held_zeroing_uv": 0.1, "vn_held_uv": 20.0, "vn_total_uv": 28.3}
+    runs["headroom"] = {"margin_mv": 100.0, "margin_device": "s1_mt"}
+    return runs
+
+
+def test_row_from_runs():
+    runner = study.Study()
+    runs = _runs(runner.candidates["long_channel"])
+    row = runner.row("long_channel", "tt", runs)
+    assert row["gain_strobe"] == pytest.approx(400.0)
+    assert row["cm_vth_uv_per_mv"] == pytest.approx(2.0)
+    assert row["full_scale_mv"] == pytest.approx(1200.0) and row["after_full_scale_mv"] == pytest.approx(50.0)
+    assert row["note"] == "" and study.judge(row) == []
+
+
+def test_failed_run_leaves_its_figures_without_a_value():
+    runner = study.Study()
+    runs = _runs(runner.candidates["long_channel"])
+    runs["settle_start"] = ngspice.SimulationError("the log reports an error: Error: argument out of range")
+    row = runner.row("long_channel", "tt", runs)
+    assert math.isnan(row["start_err_uv"]) and "settle_start" in row["note"]
+    assert study.judge(row) == ["start_err_uv: no value"]
+
+
+def test_row_without_gain_says_so():
+    runner = study.Study()
+    runs = _runs(runner.candidates["long_channel"])
+    runs["cycles_step"] = dict(runs["cycles_base"])
+    row = runner.row("long_channel", "tt", runs)
+    assert "no gain" in row["note"] and math.isnan(row["vn_amplify_uv"])
+
+
+def test_run_all_keeps_only_the_named_errors():
+    def fail(kind):
+        raise kind("broken")
+    kept = study.run_all([(fail, (ngspice.SimulationError,), {}), (abs, (-2,), {})], workers=2,
+                         keep=ngspice.SimulationError)
+    assert isinstance(kept[0], ngspice.SimulationError) and kept[1] == 2
+    with pytest.raises(ValueError):
+        study.run_all([(fail, (ValueError,), {})], workers=1, keep=ngspice.SimulationError)

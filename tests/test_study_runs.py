@@ -84,3 +84,20 @@ def test_single_loop_reset_residual_follows_the_review_expression(runner):
     print(f"x = {x:.2f}, A1 = {stage_gain:.2f}: simulated {simulated * 1e6:.1f} uV, R11 {hand * 1e6:.1f} uV per mV")
     # a positive stage-2 offset is left at the output, so the input-referred offset moves down
     assert simulated == pytest.approx(-hand, rel=0.3)
+
+
+def test_ngspice_drops_the_xhigh_po_temperature_coefficient(tmp_path):
+    """The study scales its loads because this holds; if ngspice ever applies tc1 and tc2 to
+    the kit's xhigh_po body, this fails and the scaling must go."""
+    resistances = {}
+    for temp in (-40.0, 27.0, 125.0):
+        corner = {"process": "tt", "res": "nom", "cap": "nom", "temp": temp, "vdd": 5.0}
+        deck = "\n".join([
+            "* xhigh_po resistance against temperature", study.header(corner),
+            "v1 a 0 0.5", "x1 a 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=14.09",
+            ".control", "op", "let resistance = 0.5 / abs(i(v1))", "print resistance", ".endc", ".end", ""])
+        log = ngspice.run(deck, tmp_path / f"t{temp:g}", "resistor")
+        resistances[temp] = ngspice.figures(log, ["resistance"])["resistance"]
+    print(resistances)
+    assert abs(resistances[125.0] / resistances[27.0] - 1) < 0.01
+    assert abs(resistances[-40.0] / resistances[27.0] - 1) < 0.01

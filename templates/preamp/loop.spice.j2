@@ -45,5 +45,5 @@ XC4N g4n vss sky130_fd_pr__cap_mim_m3_1 W={{ "%.2f" % o.c4_side }} L={{ "%.2f" %
 * output common-mode replica for the zeroing phase
 XRT rtc pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l }} W={{ unit.w }}
 XRTC vcm pcas rtc vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l / 2 }} W={{ unit.w }}
-XRR vcm vss vss sky130_fd_pr__res_xhigh_po_5p73 L={{ "%.3f" % stage.replica_l }}
+XRR vcm vss vss sky130_fd_pr__res_xhigh_po_5p73 L={{ "%.3f" % (stage.replica_l * load_scale) }}
 .ends {{ cell }}_loop{{ k }}

@@ -20,8 +20,8 @@ VPLANT inp_planted inp {{ plant.value }}
 XMB outp inn cs {{ s.body }} sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ "%g" % (s.w / s.units) }} m={{ s.units }}
 
 * loads
-XRLP outp vss vss sky130_fd_pr__res_xhigh_po_5p73 L={{ "%.3f" % s.load_l }}
-XRLN outn vss vss sky130_fd_pr__res_xhigh_po_5p73 L={{ "%.3f" % (s.load_l * (1 + plant.value) if planted and plant.kind == "load" else s.load_l) }}
+XRLP outp vss vss sky130_fd_pr__res_xhigh_po_5p73 L={{ "%.3f" % (s.load_l * load_scale) }}
+XRLN outn vss vss sky130_fd_pr__res_xhigh_po_5p73 L={{ "%.3f" % (s.load_l * load_scale * (1 + plant.value) if planted and plant.kind == "load" else s.load_l * load_scale) }}
 XCLP outp vss sky130_fd_pr__cap_mim_m3_1 W={{ "%.2f" % s.cl_side }} L={{ "%.2f" % s.cl_side }}
 XCLN outn vss sky130_fd_pr__cap_mim_m3_1 W={{ "%.2f" % s.cl_side }} L={{ "%.2f" % s.cl_side }}
 

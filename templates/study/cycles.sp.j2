@@ -25,7 +25,7 @@ xdut inp inn outp outn ibias az azb rst init vdd 0 {{ cell }}
 .control
 set num_threads=1
 run
-let od = v(outp) - v(outn)
+let od = v({{ observe[0] }}) - v({{ observe[1] }})
 meas tran m_static find od at={{ static }}n
 {% for time in strobes %}
 meas tran m_strobe{{ loop.index }} find od at={{ time }}n

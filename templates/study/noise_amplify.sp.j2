@@ -21,10 +21,10 @@ xdut inp inn outp outn ibias az azb rst init vdd 0 {{ ports }} {{ cell }}
 .control
 set num_threads=1
 op
-tf v(outp,outn) vip
+tf v({{ observe[0] }},{{ observe[1] }}) vip
 {% for stage in stages %}
-tf v(outp,outn) vhga{{ stage }}p
-tf v(outp,outn) vhga{{ stage }}n
+tf v({{ observe[0] }},{{ observe[1] }}) vhga{{ stage }}p
+tf v({{ observe[0] }},{{ observe[1] }}) vhga{{ stage }}n
 {% endfor %}
 let gain_dc = tf1.transfer_function
 {% for stage in stages %}
@@ -33,7 +33,7 @@ let rho{{ stage }} = (tf{{ 2 * loop.index }}.transfer_function - tf{{ 2 * loop.i
 print gain_dc {% for stage in stages %}rho{{ stage }} {% endfor %}
 
 
-noise v(outp,outn) vip dec 20 {{ f_low }} {{ f_high }}
+noise v({{ observe[0] }},{{ observe[1] }}) vip dec 20 {{ f_low }} {{ f_high }}
 let out_noise = onoise_total
 print out_noise
 .endc

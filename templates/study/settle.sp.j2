@@ -25,13 +25,13 @@ xdut inp inn outp outn ibias az azb rst init vdd 0 {{ cell }}
 .control
 set num_threads=1
 run
-let od = v(outp) - v(outn)
+let od = v({{ observe[0] }}) - v({{ observe[1] }})
 meas tran m_zero_low find od at={{ t.zero_low }}n
 meas tran m_step_low find od at={{ t.step_low }}n
 meas tran m_step_high find od at={{ t.step_high }}n
 meas tran m_zero_high find od at={{ t.zero_high }}n
-meas tran m_cm_low find v(outp) at={{ t.zero_low }}n
-meas tran m_cm_high find v(outp) at={{ t.zero_high }}n
+meas tran m_cm_low find v({{ observe[0] }}) at={{ t.zero_low }}n
+meas tran m_cm_high find v({{ observe[0] }}) at={{ t.zero_high }}n
 let gain_low = (m_step_low - m_zero_low) / {{ step_input }}
 let gain_high = (m_step_high - m_zero_high) / {{ step_input }}
 let vos_low = -m_zero_low / gain_low

@@ -6,21 +6,28 @@ Decks: build/study/reference/BENCH_CORNER_CASE/, made by `arnos study`.
 
 | corner | DC gain | gain at strobe | offset (uV) | amplify noise (uV) | held noise (uV) | lost 0 V to VREF/2 (uV sigma) | reset discard (uV/mV) | worst case | error after 1 window (uV) | error after the start-up (uV) | saturation margin at VREF/2 (mV) | device | full-scale decision (mV) | next decision (mV) | fine decision (mV) | current (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1259 | 1202 | -28.2 | 23.6 | 23.6 | 35.6 | 0.16 | pair1 | -89.8 | 0.16 | 920 | s1_mt | 1003 | 58.9 | 140.2 | 0.578 |
-| ss_hot | 886 | 805 | -15.3 | 29.8 | 25.2 | 49.5 | 0.51 | pair1 | 365 | 4.6 | 687 | s1_mt | 1134 | 53.4 | 80.2 | 0.567 |
-| ff_cold | 2107 | 2070 | -40.1 | 18.7 | 21.2 | 300.6 | 0.04 | pair1 | -1.83e+04 | 0.0374 | 967 | s2_ma | 1098 | 60.0 | 264.5 | 0.710 |
-| ss_cold | 3781 | 3329 | -17.0 | 18.2 | 20.7 | 33.4 | 0.25 | pair1 | 4.54e+03 | 0.0754 | 580 | s1_mt | 1141 | 197.3 | 345.7 | 0.562 |
-| ff_hot | 489 | 484 | -42.2 | 32.4 | 26.2 | 389.2 | -0.11 | loop1 | -2.29e+03 | -2.89 | 630 | s3_mb | 1096 | -80.1 | 36.8 | 0.725 |
-| tt_warm | 772 | 741 | -27.4 | 28.1 | 25.3 | 40.6 | 0.20 | pair1 | -54.2 | -0.0118 | 822 | s3_ma | 1002 | 37.7 | 85.3 | 0.580 |
+| tt | 217 | 212 | -26.9 | 25.3 | 20.7 | 35.0 | 0.08 | pair1 | -37.3 | -0.0694 | 920 | s1_mt | 1004 | 11.0 | 23.7 | 0.578 |
+| ss_hot | 83 | 83 | -13.7 | 35.9 | 20.8 | 39.2 | 0.06 | pair1 | -143 | -0.528 | 687 | s1_mt | 884 | 4.9 | 8.2 | 0.568 |
+| ff_cold | 475 | 463 | -38.8 | 18.5 | 19.7 | 262.6 | 0.04 | pair1 | -929 | -0.0965 | 952 | s2_ma | 1258 | 15.3 | 56.7 | 0.706 |
+| ss_cold | 785 | 693 | -16.8 | 17.9 | 19.0 | 34.2 | 0.18 | pair1 | 486 | 0.0023 | 580 | s1_mt | 1346 | 43.5 | 69.6 | 0.562 |
+| ff_hot | 63 | 63 | -64.7 | 39.7 | 20.9 | 580.6 | -0.04 | loop1 | -1.67e+03 | 0.0186 | 648 | s3_mb | 869 | -29.1 | 14.1 | 0.729 |
+| tt_warm | 102 | 101 | -26.1 | 32.9 | 21.5 | 36.8 | nan | - | -6.68 | -0.109 | 832 | s3_ma | 871 | 5.1 | 11.3 | 0.580 |
+
+Runs that gave no figure:
+
+- tt_warm: cycles_pair1: ngspice exited with 1, see build/study/reference/cycles_tt_warm_pair1/cycles.log
 
 Budgets missed:
 
-- tt: cm_sigma_uv = 35.6 uV sigma, budget at most 20
-- ss_hot: cm_sigma_uv = 49.5 uV sigma, budget at most 20
-- ff_cold: cm_sigma_uv = 301 uV sigma, budget at most 20
-- ss_cold: cm_sigma_uv = 33.4 uV sigma, budget at most 20
-- ff_hot: cm_sigma_uv = 389 uV sigma, budget at most 20
-- tt_warm: cm_sigma_uv = 40.6 uV sigma, budget at most 20
+- tt: cm_sigma_uv = 35 uV sigma, budget at most 20
+- ss_hot: vn_amplify_uv = 35.9 uVrms, budget at most 35
+- ss_hot: cm_sigma_uv = 39.2 uV sigma, budget at most 20
+- ff_cold: cm_sigma_uv = 263 uV sigma, budget at most 20
+- ss_cold: cm_sigma_uv = 34.2 uV sigma, budget at most 20
+- ff_hot: vn_amplify_uv = 39.7 uVrms, budget at most 35
+- ff_hot: cm_sigma_uv = 581 uV sigma, budget at most 20
+- tt_warm: cm_sigma_uv = 36.8 uV sigma, budget at most 20
+- tt_warm: reset_uv_per_mv: no value
 Rough area: 29187 um2.
 
 ### single_loop
@@ -29,30 +36,31 @@ Decks: build/study/single_loop/BENCH_CORNER_CASE/, made by `arnos study`.
 
 | corner | DC gain | gain at strobe | offset (uV) | amplify noise (uV) | held noise (uV) | lost 0 V to VREF/2 (uV sigma) | reset discard (uV/mV) | worst case | error after 1 window (uV) | error after the start-up (uV) | saturation margin at VREF/2 (mV) | device | full-scale decision (mV) | next decision (mV) | fine decision (mV) | current (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 665 | 358 | -2.5 | 29.1 | 10.3 | 25.2 | -30.18 | pair2 | 79.5 | -0.245 | 969 | s1_mt | 1166 | 20.9 | 30.1 | 0.373 |
-| ss_hot | 434 | 209 | -0.8 | 40.9 | 8.6 | 23.9 | -45.36 | pair2 | 347 | -14.3 | 747 | s1_mt | 1200 | 13.7 | 16.7 | 0.368 |
-| ff_cold | 1120 | 694 | -3.9 | 19.7 | 11.6 | 294.7 | -16.74 | pair2 | -40.1 | 0.0363 | 938 | s2_ma | 1340 | 33.8 | 58.6 | 0.459 |
-| ss_cold | 1517 | 653 | -2.0 | 27.1 | 14.5 | 28.9 | -31.17 | pair2 | 43 | 0.111 | 622 | s1_mt | 1274 | 39.5 | 54.1 | 0.366 |
-| ff_hot | 221 | 164 | 1.6 | 32.2 | 7.0 | 233.6 | -19.84 | pair2 | 472 | -15.9 | 614 | s2_ma | 1282 | 14.3 | 10.3 | 0.468 |
-| tt_warm | 438 | 244 | -1.6 | 33.6 | 9.0 | 21.2 | -34.09 | pair2 | 188 | -3.84 | 860 | s2_ma | 1143 | 15.0 | 20.2 | 0.373 |
+| tt | 657 | 356 | -2.5 | 29.0 | 10.2 | 25.3 | -30.04 | pair2 | 80.2 | -0.308 | 969 | s1_mt | 1162 | 20.7 | 29.9 | 0.373 |
+| ss_hot | 242 | 149 | 0.6 | 35.5 | 6.1 | 22.0 | -34.87 | pair2 | 303 | -42.5 | 747 | s1_mt | 1015 | 9.7 | 12.0 | 0.369 |
+| ff_cold | 1530 | 834 | -4.3 | 21.1 | 15.5 | 285.8 | -19.41 | pair2 | -93.3 | -0.0759 | 923 | s2_ma | 1472 | 40.6 | 70.3 | 0.456 |
+| ss_cold | 2143 | 779 | -2.1 | 31.2 | 25.0 | 25.4 | -34.85 | pair2 | 45.2 | -0.437 | 621 | s1_mt | 1391 | 47.2 | 64.6 | 0.365 |
+| ff_hot | 200 | 160 | 2.4 | 29.6 | 6.0 | 307.2 | -15.94 | pair2 | 404 | -25.4 | 637 | s2_ma | 1090 | 9.7 | 12.4 | 0.473 |
+| tt_warm | 304 | 194 | -0.4 | 31.4 | 7.3 | 24.3 | -28.91 | pair2 | 176 | -9.93 | 862 | s2_ma | 1031 | 12.2 | 15.9 | 0.374 |
 
 Budgets missed:
 
-- tt: cm_sigma_uv = 25.2 uV sigma, budget at most 20
-- tt: reset_uv_per_mv = -30.2 uV per mV, budget within +-10
-- ss_hot: vn_amplify_uv = 40.9 uVrms, budget at most 35
-- ss_hot: cm_sigma_uv = 23.9 uV sigma, budget at most 20
-- ss_hot: reset_uv_per_mv = -45.4 uV per mV, budget within +-10
-- ss_hot: start_err_uv = -14.3 uV, budget within +-5
-- ff_cold: cm_sigma_uv = 295 uV sigma, budget at most 20
-- ff_cold: reset_uv_per_mv = -16.7 uV per mV, budget within +-10
-- ss_cold: cm_sigma_uv = 28.9 uV sigma, budget at most 20
-- ss_cold: reset_uv_per_mv = -31.2 uV per mV, budget within +-10
-- ff_hot: cm_sigma_uv = 234 uV sigma, budget at most 20
-- ff_hot: reset_uv_per_mv = -19.8 uV per mV, budget within +-10
-- ff_hot: start_err_uv = -15.9 uV, budget within +-5
-- tt_warm: cm_sigma_uv = 21.2 uV sigma, budget at most 20
-- tt_warm: reset_uv_per_mv = -34.1 uV per mV, budget within +-10
+- tt: cm_sigma_uv = 25.3 uV sigma, budget at most 20
+- tt: reset_uv_per_mv = -30 uV per mV, budget within +-10
+- ss_hot: vn_amplify_uv = 35.5 uVrms, budget at most 35
+- ss_hot: cm_sigma_uv = 22 uV sigma, budget at most 20
+- ss_hot: reset_uv_per_mv = -34.9 uV per mV, budget within +-10
+- ss_hot: start_err_uv = -42.5 uV, budget within +-5
+- ff_cold: cm_sigma_uv = 286 uV sigma, budget at most 20
+- ff_cold: reset_uv_per_mv = -19.4 uV per mV, budget within +-10
+- ss_cold: cm_sigma_uv = 25.4 uV sigma, budget at most 20
+- ss_cold: reset_uv_per_mv = -34.9 uV per mV, budget within +-10
+- ff_hot: cm_sigma_uv = 307 uV sigma, budget at most 20
+- ff_hot: reset_uv_per_mv = -15.9 uV per mV, budget within +-10
+- ff_hot: start_err_uv = -25.4 uV, budget within +-5
+- tt_warm: cm_sigma_uv = 24.3 uV sigma, budget at most 20
+- tt_warm: reset_uv_per_mv = -28.9 uV per mV, budget within +-10
+- tt_warm: start_err_uv = -9.93 uV, budget within +-5
 Rough area: 13356 um2.
 
 ### long_channel
@@ -61,13 +69,13 @@ Decks: build/study/long_channel/BENCH_CORNER_CASE/, made by `arnos study`.
 
 | corner | DC gain | gain at strobe | offset (uV) | amplify noise (uV) | held noise (uV) | lost 0 V to VREF/2 (uV sigma) | reset discard (uV/mV) | worst case | error after 1 window (uV) | error after the start-up (uV) | saturation margin at VREF/2 (mV) | device | full-scale decision (mV) | next decision (mV) | fine decision (mV) | current (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4545 | 2916 | -20.3 | 20.4 | 21.6 | 4.0 | 1.84 | pair1 | -30.1 | -0.0587 | 204 | s1_mt | 1284 | -84.2 | 230.6 | 0.545 |
-| ss_hot | 3302 | 1800 | -10.7 | 28.2 | 22.0 | 2.2 | 3.80 | pair1 | 173 | 1.34 | 110 | s1_mtc | 1380 | -171.3 | 170.4 | 0.542 |
-| ff_cold | 6722 | 5017 | -35.2 | 16.0 | 25.1 | 7.7 | 0.94 | pair1 | -8.65e+04 | 1.24 | 171 | s1_mt | 1418 | -200.5 | 272.5 | 0.600 |
-| ss_cold | 12596 | 6677 | -14.2 | 19.4 | 23.6 | 6.1 | 2.85 | pair1 | 6.13e+04 | -2.01 | 160 | s1_mt | 1435 | -128.9 | 611.5 | 0.535 |
-| ff_hot | 1795 | 1408 | -32.0 | 24.0 | 24.8 | 6.0 | 2.28 | pair1 | -2.2e+03 | -1.35 | 259 | s1_mt | 1371 | -34.9 | 70.3 | 0.615 |
-| tt_warm | 2822 | 1851 | -19.2 | 23.3 | 22.2 | 3.2 | 2.45 | pair1 | 44 | 0.0275 | 234 | s1_mt | 1267 | -62.6 | 148.0 | 0.548 |
+| tt | 538 | 398 | -11.9 | 18.2 | 12.4 | 3.9 | 0.90 | pair1 | -2.56e+03 | -0.0484 | 204 | s1_mt | 1277 | -8.6 | 30.3 | 0.534 |
+| ss_hot | 208 | 173 | -6.7 | 23.3 | 11.9 | 2.9 | -0.99 | pair1 | -8.27e+03 | -1.4 | 111 | s1_mtc | 1114 | -9.8 | 15.0 | 0.531 |
+| ff_cold | 1081 | 769 | -19.0 | 14.7 | 16.2 | 6.2 | 0.42 | pair1 | 569 | 0.0252 | 171 | s1_mt | 1571 | -18.6 | 34.1 | 0.586 |
+| ss_cold | 1922 | 1009 | -6.4 | 16.6 | 16.7 | 5.6 | -1.90 | pair2 | -3.09e+05 | 0.0417 | 160 | s1_mt | 1562 | -12.6 | 87.5 | 0.523 |
+| ff_hot | 143 | 133 | -18.9 | 24.8 | 14.5 | 6.0 | 0.57 | pair1 | 1.3e+03 | -0.0305 | 259 | s1_mt | 1139 | -3.5 | 8.4 | 0.607 |
+| tt_warm | 253 | 211 | -11.3 | 21.1 | 12.5 | 3.4 | -0.33 | loop1 | -2.17e+03 | -0.0163 | 234 | s1_mt | 1117 | -5.4 | 16.5 | 0.536 |
 
 Every budget is met at every corner.
-Rough area: 52878 um2.
+Rough area: 54975 um2.
 
