@@ -5,10 +5,10 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := comparator16_latch comparator16_input_pair
 SIZES := spec/comparator16_cells.toml
 
-.PHONY: all netlist layout test signoff study clean
+.PHONY: all netlist layout tables test signoff study clean
 .SECONDARY:
 
-all: netlist layout
+all: netlist layout tables
 
 RENDERED := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/layout/%_params.tcl)
 
@@ -22,6 +22,11 @@ layout: $(CELLS:%=build/layout/%.gds)
 build/layout/%.gds: layout/%.tcl build/layout/%_params.tcl
 	cd build/layout && $(MAGIC) ../../layout/$*.tcl < /dev/null > $*.magic.log 2>&1 || (tail -30 $*.magic.log; exit 1)
 	test -s $@
+
+tables: build/gmid/pelgrom.csv
+
+build/gmid/pelgrom.csv: arnos/gmid.py arnos/pelgrom.py templates/tables/*.j2
+	arnos tables
 
 test:
 	python3 -m pytest -q tests

@@ -2,11 +2,12 @@
 
 import argparse
 import sys
+import time
 from pathlib import Path
 
 import pandas
 
-from . import cells, ngspice, study
+from . import cells, gmid, ngspice, pelgrom, study
 
 
 def main(argv=None):
@@ -15,6 +16,9 @@ def main(argv=None):
     render_cells = commands.add_parser("cells", help="netlists and layout parameters of the first cells")
     render_cells.add_argument("sizes", help="sizes file, such as spec/comparator16_cells.toml")
     render_cells.add_argument("--build", default="build")
+    tables = commands.add_parser("tables", help="gm/ID tables and mismatch coefficients of the 5 V devices")
+    tables.add_argument("--build", default="build")
+    tables.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs")
     run_study = commands.add_parser("study", help="pre-amplifier candidates at every corner")
     run_study.add_argument("--sizes", default=str(study.SIZES))
     run_study.add_argument("--candidate", action="append", help="only this candidate (repeatable)")
@@ -23,6 +27,21 @@ def main(argv=None):
     run_study.add_argument("--build", default="build")
     run_study.add_argument("--table", default=None, help="also write the markdown table here")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "tables":
+        start = time.monotonic()
+        try:
+            # the sweeps and the Monte Carlo runs share the machine
+            written, _ = study.run_all([(gmid.build_tables, (arguments.build, arguments.jobs), {}),
+                                        (pelgrom.build_coefficients, (arguments.build, arguments.jobs), {})], 2)
+            written += gmid.plot(arguments.build)
+        except (gmid.TableError, pelgrom.PelgromError, study.StudyError, ngspice.SimulationError) as error:
+            print(f"arnos: {error}", file=sys.stderr)
+            return 1
+        for path in written:
+            print(path)
+        print(f"arnos tables: {time.monotonic() - start:.1f} s")
+        return 0
 
     if arguments.command == "study":
         try:

@@ -114,7 +114,8 @@ Findings of the first review
        the cancellation loop, and a residual budget of 38 uV sigma.
      - Sizer unit test of one stage's predicted sigma against a 40-sample
        device-level Monte Carlo of the pair and its loads.
-     - open (no sizer yet)
+     - coefficients of the devices, xhigh_po and
+       MiM built (doc/tables.md); sizer open
    * - R9
      - Output storage would cancel the 30 mV offset of the narrow input
        device, and the interpolation sign flip moves the decision time by
@@ -126,7 +127,9 @@ Findings of the first review
        stays a listed miss.
      - Each fault patch in signoff run, and a unit test of the interpolation
        patch at tt_warm.
-     - open (no faults yet)
+     - interpolation built and its patch moves the
+       85 C values (tests/test_gmid_runs.py); fault
+       entries open
    * - R10
      - Referring .noise by the DC gain reads 1.13 times low at t_amp of
        5 tau (1.47 times at 3 tau).

@@ -1,0 +1,55 @@
+* gm/ID tables of {{ device }} at {{ process }}
+.lib {{ library }} {{ process }}
+
+* sources, with the pfet's biases negated
+vg g 0 dc 0 ac 1
+vd d 0 dc 0
+vb b 0 dc 0
+hsense sense 0 vd 1
+
+{% for length in lengths %}
+x{{ loop.index }} d g 0 b {{ device }} w={{ width }} l={{ length }}
+{% endfor %}
+
+.save all{% for name in vectors %} {{ name }}{% endfor %}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach celsius {{ temps | join(" ") }}
+  option temp = $celsius
+
+* dc sweeps of vgs
+  foreach vds {{ vds | join(" ") }}
+    alter vd dc = {{ sign }}$vds
+    foreach vsb {{ vsb | join(" ") }}
+      alter vb dc = {{ body_sign }}$vsb
+      dc vg 0 {{ sign }}{{ vgs_stop }} {{ sign }}{{ vgs_step }}
+      wrdata sweep_{$celsius}_{$vds}_{$vsb}.txt{% for name in vectors %} {{ name }}{% endfor %}
+
+      destroy all
+    end
+  end
+
+* drain noise at single points. hsense reads the drain current at 1 V/A, and the
+* trailing 1 of the noise line keeps the density of every generator, of which we take id.
+  foreach vds {{ noise_vds | join(" ") }}
+    alter vd dc = {{ sign }}$vds
+    foreach vsb {{ noise_vsb | join(" ") }}
+      alter vb dc = {{ body_sign }}$vsb
+      foreach vgs {{ noise_vgs | join(" ") }}
+        alter vg dc = {{ sign }}$vgs
+        noise v(sense) vg lin 1 {{ noise_hz }} {{ noise_hz }} 1
+{% for length in lengths %}
+        let n{{ loop.index }} = onoise.m.x{{ loop.index }}.m{{ device }}.id
+{% endfor %}
+        echo noise $celsius $vds $vsb $vgs{% for length in lengths %} $&n{{ loop.index }}{% endfor %}
+
+        destroy all
+      end
+    end
+  end
+end
+.endc
+.end

@@ -16,8 +16,10 @@ dummies and an n-well guard ring). Their sizes in spec/comparator16_cells.toml
 are provisional and were chosen by hand. The pre-amplifier's arrangement was chosen
 by a study of three candidates at all six corners (doc/preamp_study.md, run by
 `make study`), whose chosen netlist templates are in templates/preamp with the
-study's provisional sizes in spec/preamp_study.toml. The sizer, the benches and the
-rest of the comparator are not built yet, and signoff/pending lists every open item.
+study's provisional sizes in spec/preamp_study.toml. `arnos tables` writes
+the gm/ID tables and mismatch coefficients of the 5 V devices (doc/tables.md). The sizer,
+the benches and the rest of the comparator are not built yet, and signoff/pending lists
+every open item.
 
 ## Set-up
 
@@ -66,4 +68,4 @@ the wall time of each step.
 | build/ | everything generated, never committed |
 
 All packages named in the requirements (numpy, scipy, pandas, spicelib,
-jinja2) are served by PyPI, so none was replaced.
+jinja2) are served by PyPI, so none was replaced. matplotlib draws the gm/ID plots.
