@@ -39,15 +39,21 @@ def _fingers(value, where):
     return value
 
 
-def read_sizes(path):
-    """Read and check the sizes file; every device of every cell must be there."""
+def load_toml(path):
+    """A sizes file's tables; a missing or garbled file raises SizeError."""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except FileNotFoundError:
         raise SizeError(f"{path}: no such sizes file") from None
     except tomllib.TOMLDecodeError as error:
         raise SizeError(f"{path}: not valid TOML ({error})") from None
+
+
+def read_sizes(path):
+    """Read and check the sizes file; every device of every cell must be there."""
+    path = Path(path)
+    data = load_toml(path)
 
     cells = {}
     for block, names in DEVICES.items():

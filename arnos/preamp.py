@@ -1,12 +1,11 @@
 """Pre-amplifier netlists of the study candidates, from a sizes file."""
 
 import math
-import tomllib
 from pathlib import Path
 
 import jinja2
 
-from .cells import ROOT, SizeError, TEMPLATES
+from .cells import ROOT, SizeError, TEMPLATES, load_toml
 
 SCHEMES = ("local", "single")
 # nominal kit values the provisional sizes are drawn with
@@ -90,12 +89,7 @@ def _stage(table, where, scheme, first):
 def read(path):
     """Every candidate of the sizes file, checked."""
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise SizeError(f"{path}: no such sizes file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{path}: not valid TOML ({error})") from None
+    data = load_toml(path)
     common = {}
     for name in ("unit", "bias"):
         if not isinstance(data.get(name), dict):
