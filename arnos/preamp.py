@@ -116,14 +116,16 @@ def read(path):
 
 
 def xhigh_po_scale(temp, res="nom"):
-    """Resistance of xhigh_po at temp over its 25 C value, from the kit's tc1 and tc2.
+    """Resistance of xhigh_po at temp over its value at the card's tnom, from the kit's tc1 and tc2.
 
     ngspice drops the temperature coefficients of the kit's xhigh_po body, which is an
     expression resistor, so the study lengthens or shortens the loads by this factor.
     """
-    sheet = SHEET_XHIGH_PO + {"nom": 0.0, "high": 300.0, "low": -300.0}[res]
-    delta = temp - 25.0
-    return 1 + (-1.47e-3 - 5e-7 * sheet) * delta + 2.7e-6 * delta ** 2
+    # imported here because gmid reaches preamp back through study
+    from . import gmid
+
+    card = gmid.xhigh_po_card(res=res)
+    return gmid.card_value(card, "sheet", temp) / card["sheet"]
 
 
 def render(candidate, source, plant=None, expose=False, resistors=None, load_scale=1.0):

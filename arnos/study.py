@@ -12,7 +12,6 @@ from pathlib import Path
 import jinja2
 
 from . import ngspice, preamp
-from .preamp import WIDTH_XHIGH_PO
 from .cells import ROOT, TEMPLATES
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -471,7 +470,7 @@ class Study:
             lost = {kind: need(f"settle_{kind}")["lost"] - need("settle_base")["lost"]
                     for kind in ("pair", "beta", "load")}
             vth_sigma = math.sqrt(2) * mismatch["vth"] / math.sqrt(first["w"] * first["l"])
-            load_sigma = math.sqrt(2) * mismatch["res"] / math.sqrt(WIDTH_XHIGH_PO * first["load_l"])
+            load_sigma = math.sqrt(2) * mismatch["res"] / math.sqrt(preamp.WIDTH_XHIGH_PO * first["load_l"])
             figures = {"cm_vth_uv_per_mv": lost["pair"] / PLANTED_VOLTS * 1e-3 * 1e6,
                        "cm_beta_uv_per_pct": lost["beta"] / (PLANTED_SHARE * 100) * 1e6,
                        "cm_load_uv_per_pct": lost["load"] / (PLANTED_SHARE * 100) * 1e6}
@@ -535,7 +534,7 @@ def area_um2(candidate, unit):
     tail = unit["w"] * unit["l"]
     for stage in candidate["stages"]:
         gates += 2 * stage["w"] * stage["l"] + stage["tail_units"] * tail * (2 if stage["tail_cascode"] else 1)
-        resistors += 2 * WIDTH_XHIGH_PO * stage["load_l"]
+        resistors += 2 * preamp.WIDTH_XHIGH_PO * stage["load_l"]
         capacitors += 2 * (stage["cl_side"] + 2) ** 2
         if stage["aux"]:
             gates += 2 * stage["aux_w"] * stage["l"] + stage["aux_units"] * tail
@@ -544,7 +543,7 @@ def area_um2(candidate, unit):
             loop = stage["loop"]
             gates += 2 * loop["w"] * loop["l"] + 2 * loop["wn"] * loop["ln"] + 2 * loop["zero_w"] * loop["l"]
             capacitors += 2 * (loop["c4_side"] + 2) ** 2
-            resistors += WIDTH_XHIGH_PO * stage["replica_l"]
+            resistors += preamp.WIDTH_XHIGH_PO * stage["replica_l"]
     return 4 * gates + 1.5 * resistors + capacitors
 
 

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from arnos import ngspice, preamp, study
+from arnos import gmid, ngspice, preamp, study
 from arnos.cells import SizeError
 
 CASES = study.ROOT / "tests" / "cases"
@@ -126,7 +126,7 @@ def test_load_scale_follows_the_kit_temperature_coefficients(temp, res, hand):
 
 
 def test_load_scale_rejects_an_unknown_resistor_corner():
-    with pytest.raises(KeyError):
+    with pytest.raises(gmid.TableError, match="nokit"):
         preamp.xhigh_po_scale(27.0, "nokit")
 
 
