@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pandas
 
-from . import cells, gmid, ngspice, pelgrom, study
+from . import cells, gmid, kit, ngspice, pelgrom, study
 
 
 def main(argv=None):
@@ -32,10 +32,10 @@ def main(argv=None):
         start = time.monotonic()
         try:
             # the sweeps and the Monte Carlo runs share the machine
-            written, _ = study.run_all([(gmid.build_tables, (arguments.build, arguments.jobs), {}),
+            written, _ = ngspice.run_all([(gmid.build_tables, (arguments.build, arguments.jobs), {}),
                                         (pelgrom.build_coefficients, (arguments.build, arguments.jobs), {})], 2)
             written += gmid.plot(arguments.build)
-        except (gmid.TableError, pelgrom.PelgromError, study.StudyError, ngspice.SimulationError) as error:
+        except (kit.KitError, pelgrom.PelgromError, ngspice.SimulationError) as error:
             print(f"arnos: {error}", file=sys.stderr)
             return 1
         for path in written:
@@ -47,7 +47,7 @@ def main(argv=None):
         try:
             runner = study.Study(arguments.sizes, build=arguments.build)
             rows = runner.evaluate(arguments.candidate, arguments.corner, arguments.jobs)
-        except (cells.SizeError, study.StudyError, ngspice.SimulationError) as error:
+        except (cells.SizeError, kit.KitError, study.StudyError, ngspice.SimulationError) as error:
             print(f"arnos: {error}", file=sys.stderr)
             return 1
         frame = pandas.DataFrame(rows)

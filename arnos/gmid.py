@@ -1,7 +1,6 @@
 """gm/ID tables of the 5 V devices at the process corners and table temperatures, and their lookup."""
 
 import math
-import re
 from pathlib import Path
 
 import jinja2
@@ -9,11 +8,11 @@ import numpy as np
 import pandas as pd
 from scipy.interpolate import RegularGridInterpolator
 
-from . import ngspice, study
+from . import kit, ngspice
 from .cells import TEMPLATES
 
-KIT = study.KIT
-LIBRARY = KIT / "sky130.lib.spice"
+KIT = kit.KIT
+LIBRARY = kit.LIBRARY
 
 DEVICES = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
 PROCESSES = ("tt", "ss", "ff")
@@ -47,13 +46,9 @@ RATIOS = ("gm", "gds", "gmb")
 UNITS = {"l": "um", "vgs": "V", "vds": "V", "vsb": "V", "id": "A/um", "gm": "S/um", "gds": "S/um",
          "gmb": "S/um", "cgg": "F/um", "cgs": "F/um", "cgd": "F/um", "cdd": "F/um", "vth": "V", "gamma": "1"}
 
-RESISTOR_CORNERS = ("nom", "high", "low")
-CAPACITOR_CORNERS = ("nom", "high", "low")
-SHEET = "sw_sky130_fd_pr__res_xhigh_po_rs"
-MIM = "sw_cap_mim_ca"
 
 
-class TableError(RuntimeError):
+class TableError(kit.KitError):
     pass
 
 
@@ -277,7 +272,7 @@ def build_tables(build, workers=None):
     """Write build/gmid/{device}_{process}_{temp}.csv, one ngspice run a device and process corner."""
     folder = Path(build) / "gmid"
     jobs = [(_sweep_and_write, (device, process, folder), {}) for device in DEVICES for process in PROCESSES]
-    return [path for paths in study.run_all(jobs, workers) for path in paths]
+    return [path for paths in ngspice.run_all(jobs, workers) for path in paths]
 
 
 def operating_point(device, process, temp, length, vgs, vds, vsb, folder):
@@ -291,7 +286,7 @@ def operating_point(device, process, temp, length, vgs, vds, vsb, folder):
     sign, body_sign = _signs(device)
     corner = {"process": process, "res": "nom", "cap": "nom", "temp": float(temp)}
     deck = _environment().get_template("tables/op.sp.j2").render(
-        device=device, process=process, temp=token(temp), header=study.header(corner), width=token(WIDTH),
+        device=device, process=process, temp=token(temp), header=kit.header(corner), width=token(WIDTH),
         length=token(length), vgs=token(vgs), vds=token(vds), vsb=token(vsb), sign=sign, body_sign=body_sign,
         parameters=PARAMETERS)
     log = ngspice.run(deck, folder, f"op_{process}_{temp_name(temp)}")
@@ -326,73 +321,6 @@ def at_temperature(temp, value_at):
     if weight == 0.0:
         return value_at(lower)
     return blend(value_at(lower), value_at(upper), weight)
-
-
-# kit cards of xhigh_po and the MiM capacitor
-
-def _read_kit(path):
-    try:
-        return Path(path).read_text()
-    except FileNotFoundError:
-        raise TableError(f"{path}: no such kit file") from None
-
-
-def _corner_parameter(path, name):
-    """A parameter of the kit's corner files, {nominal+corner_factor*shift} with corner_factor 1."""
-    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-    match = re.search(rf"^\.param\s+{name}\s*=\s*\{{\s*({number})\s*\+\s*corner_factor\s*\*\s*({number})\s*\}}",
-                      _read_kit(path), re.MULTILINE)
-    if not match:
-        raise TableError(f"{path}: no {name} of the form {{nominal+corner_factor*shift}}")
-    return float(match.group(1)) + float(match.group(2))
-
-
-def _subcircuit(path, name):
-    match = re.search(rf"^\.subckt\s+{name}\b(.*?)^\.ends\b", _read_kit(path), re.MULTILINE | re.DOTALL)
-    if not match:
-        raise TableError(f"{path}: no subcircuit {name}")
-    return match.group(1)
-
-
-def xhigh_po_card(kit=KIT, res="nom"):
-    """Sheet resistance (ohm/sq) of the xhigh_po body at the resistor corner, with tc1, tc2 and tnom."""
-    if res not in RESISTOR_CORNERS:
-        raise TableError(f"unknown resistor corner {res!r}, expected one of {', '.join(RESISTOR_CORNERS)}")
-    sheet = _corner_parameter(Path(kit) / "continuous" / f"parameters_res_{res}.spice", SHEET)
-    path = Path(kit) / "continuous" / "models_resistors.spice"
-    body = _subcircuit(path, "sky130_fd_pr__res_xhigh_po")
-    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-    match = re.search(rf"\.model\s+resbody\s+r\s+tc1\s*=\s*\{{\s*({number})\s*([-+])\s*({number})\s*\*\s*{SHEET}\s*\}}"
-                      rf"\s+tc2\s*=\s*({number})\s+tnom\s*=\s*({number})", body)
-    if not match:
-        raise TableError(f"{path}: no resbody model with tc1, tc2 and tnom in sky130_fd_pr__res_xhigh_po")
-    slope = float(match.group(3)) * (1 if match.group(2) == "+" else -1)
-    return {"sheet": sheet, "tc1": float(match.group(1)) + slope * sheet, "tc2": float(match.group(4)),
-            "tnom": float(match.group(5))}
-
-
-def mim_card(kit=KIT, cap="nom"):
-    """Capacitance per area (F/um2) of cap_mim_m3_1 at the capacitor corner, and its temperature terms."""
-    if cap not in CAPACITOR_CORNERS:
-        raise TableError(f"unknown capacitor corner {cap!r}, expected one of {', '.join(CAPACITOR_CORNERS)}")
-    density = _corner_parameter(Path(kit) / "continuous" / f"parameters_cap_{cap}.spice", MIM)
-    path = Path(kit) / "continuous" / "models_capacitors.spice"
-    body = _subcircuit(path, "sky130_fd_pr__cap_mim_m3_1")
-    if not re.search(rf"carea\s*=\s*\{{\s*{MIM}\s*\*\s*wc\s*\*\s*lc\b", body):
-        raise TableError(f"{path}: cap_mim_m3_1 does not scale {MIM} by its area")
-    # the card has no temperature terms today; any it gains are read
-    terms = {}
-    for name in ("tc1", "tc2"):
-        match = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", body)
-        terms[name] = float(match.group(1)) if match else 0.0
-    tnom = re.search(r"\b(?:tnom|tref)\s*=\s*([-+0-9.eE]+)", body)
-    return {"density": density, **terms, "tnom": float(tnom.group(1)) if tnom else 25.0}
-
-
-def card_value(card, key, temp):
-    """The card's value at temp: value (1 + tc1 dT + tc2 dT^2) about tnom."""
-    delta = temp - card["tnom"]
-    return card[key] * (1 + card["tc1"] * delta + card["tc2"] * delta ** 2)
 
 
 # lookup
@@ -538,9 +466,9 @@ class Tables:
     per area follow the same rule from their kit cards.
     """
 
-    def __init__(self, build, kit=KIT):
+    def __init__(self, build, kit_folder=KIT):
         self.folder = Path(build) / "gmid"
-        self.kit = Path(kit)
+        self.kit = Path(kit_folder)
         self._tables = {}
 
     def table(self, device, process, temp):
@@ -594,13 +522,13 @@ class Tables:
 
     def sheet_resistance(self, temp, res="nom"):
         """xhigh_po body sheet resistance (ohm/sq) at temp, from its card at the table temperatures."""
-        card = xhigh_po_card(self.kit, res)
-        return at_temperature(temp, lambda table_temp: card_value(card, "sheet", table_temp))
+        card = kit.xhigh_po_card(self.kit, res)
+        return at_temperature(temp, lambda table_temp: kit.card_value(card, "sheet", table_temp))
 
     def mim_density(self, temp, cap="nom"):
         """cap_mim_m3_1 capacitance per area (F/um2) at temp, from its card at the table temperatures."""
-        card = mim_card(self.kit, cap)
-        return at_temperature(temp, lambda table_temp: card_value(card, "density", table_temp))
+        card = kit.mim_card(self.kit, cap)
+        return at_temperature(temp, lambda table_temp: kit.card_value(card, "density", table_temp))
 
 
 def plot(build, process="tt", length=1.0, vds=2.5, vsb=0.0):

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
@@ -62,3 +63,18 @@ def figures(log_text, names):
     if missing:
         raise SimulationError(f"no value printed for {', '.join(missing)}")
     return found
+
+
+def run_all(jobs, workers=None, keep=()):
+    """Run (callable, args, kwargs) jobs, one ngspice process each, on the given number of workers.
+    An exception of a kind in keep is returned in place of that job's result; any other is raised."""
+    workers = workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(workers) as pool:
+        futures = [pool.submit(function, *args, **kwargs) for function, args, kwargs in jobs]
+        results = []
+        for future in futures:
+            try:
+                results.append(future.result())
+            except keep as error:
+                results.append(error)
+        return results

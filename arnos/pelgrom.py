@@ -7,7 +7,7 @@ from pathlib import Path
 import jinja2
 import numpy as np
 
-from . import ngspice, study
+from . import kit, ngspice
 from .cells import TEMPLATES
 
 SAMPLES = 400
@@ -66,7 +66,7 @@ def render(key, samples, corner):
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
                                      trim_blocks=True, lstrip_blocks=True)
     values = dict(cell=device["cell"], seed=device["seed"], samples=samples, corner=corner,
-                  header=study.header(corner_of(corner), mismatch=True),
+                  header=kit.header(corner_of(corner), mismatch=True),
                   sizes=[{"w": f"{w:g}", "l": f"{l:g}"} for w, l in device["sizes"]],
                   sign=device.get("sign", 1), drain=DRAIN, gate=GATE, overdrive=OVERDRIVE,
                   current=f"{RESISTOR_CURRENT:g}", frequency=f"{CAPACITOR_FREQUENCY:g}")
@@ -172,12 +172,12 @@ def build_coefficients(build, workers=None, samples=SAMPLES, corner="tt"):
     build = Path(build)
     root = build / "gmid" / "pelgrom"
     jobs = [(measure, (key, root / f"{key}_{corner}"), {"samples": samples, "corner": corner}) for key in DEVICES]
-    results = study.run_all(jobs, min(workers or MAX_RUNS, MAX_RUNS))
+    results = ngspice.run_all(jobs, min(workers or MAX_RUNS, MAX_RUNS))
     rows = [row for key, measured in zip(DEVICES, results) for row in rows_of(key, measured)]
 
     seeds = ", ".join(f"{DEVICES[key]['cell']} {DEVICES[key]['seed']}" for key in DEVICES)
     lines = [
-        f"# kit: sky130A, continuous models under {study.KIT}, mc_mm_switch=1",
+        f"# kit: sky130A, continuous models under {kit.KIT}, mc_mm_switch=1",
         f"# corner: {corner}, res nom, cap nom, {TEMP:g} C",
         f"# seeds: {seeds}",
         f"# samples: {samples} per size, two sizes per device",

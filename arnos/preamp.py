@@ -115,19 +115,6 @@ def read(path):
     return candidates
 
 
-def xhigh_po_scale(temp, res="nom"):
-    """Resistance of xhigh_po at temp over its value at the card's tnom, from the kit's tc1 and tc2.
-
-    ngspice drops the temperature coefficients of the kit's xhigh_po body, which is an
-    expression resistor, so the study lengthens or shortens the loads by this factor.
-    """
-    # imported here because gmid reaches preamp back through study
-    from . import gmid
-
-    card = gmid.xhigh_po_card(res=res)
-    return gmid.card_value(card, "sheet", temp) / card["sheet"]
-
-
 def render(candidate, source, plant=None, expose=False, resistors=None, load_scale=1.0):
     """The candidate's netlist; plant = {stage, kind, value} puts one known mismatch in it,
     and load_scale multiplies every xhigh_po length."""

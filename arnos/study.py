@@ -2,20 +2,15 @@
 
 import hashlib
 import math
-import os
-import re
 import threading
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
 
-from . import ngspice, preamp
+from . import kit, ngspice, preamp
 from .cells import ROOT, TEMPLATES
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KIT = PDK_ROOT / "sky130A" / "libs.tech" / "combined"
 LIMITS = ROOT / "signoff" / "comparator16.limits.toml"
 SIZES = ROOT / "spec" / "preamp_study.toml"
 
@@ -43,8 +38,6 @@ START_WINDOW_NS = 5000.0
 OBSERVED_STAGE = 3
 NOISE_FROM_HZ = 1e5
 NOISE_TO_HZ = 1e11
-
-RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
 
 class StudyError(RuntimeError):
@@ -77,29 +70,6 @@ def corners(path=LIMITS):
     if not table:
         raise StudyError(f"{path}: no corners")
     return table
-
-
-def header(corner, mismatch=False):
-    """Model lines of one corner, from the kit's continuous models."""
-    process = corner["process"]
-    if process not in ("tt", "ss", "ff", "sf", "fs"):
-        raise StudyError(f"unknown process corner {process!r}")
-    for key in ("res", "cap"):
-        if corner[key] not in RESCAP:
-            raise StudyError(f"unknown {key} corner {corner[key]!r}")
-    if not KIT.is_dir():
-        raise StudyError(f"no sky130A models under {KIT}")
-    rescap = f"res_{RESCAP[corner['res']]}__cap_{RESCAP[corner['cap']]}"
-    lines = [
-        f".param mc_mm_switch={int(mismatch)} mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        f".include {KIT}/continuous/parameters_fet_{process}.spice",
-        f".include {KIT}/continuous/parameters_res_{corner['res']}.spice",
-        f".include {KIT}/continuous/parameters_cap_{corner['cap']}.spice",
-    ]
-    lines += [f".include {KIT}/continuous/models_{name}.spice"
-              for name in ("global", "fet", "resistors", "capacitors", "diodes")]
-    lines += [f".include {KIT}/rescap/{rescap}.spice", f".temp {corner['temp']:g}"]
-    return "\n".join(lines)
 
 
 def pwl(points):
@@ -152,7 +122,7 @@ class Study:
         path = Path(folder) / f"{name}{'_exposed' if expose else ''}.spice"
         path.write_text(preamp.render(self.candidates[name], source, plant=plant, expose=expose,
                                       resistors=resistors,
-                                      load_scale=preamp.xhigh_po_scale(corner["temp"], corner["res"])))
+                                      load_scale=kit.xhigh_po_scale(corner["temp"], corner["res"])))
         return path
 
     def folder(self, name, bench, corner, case):
@@ -192,7 +162,7 @@ class Study:
             corner = self.corners[corner_name]
             folder = self.folder(name, "bias", corner_name, "op")
             self._references[key] = self.run(
-                "bias_op", folder, ["reference"], cell=name, corner=corner_name, header=header(corner),
+                "bias_op", folder, ["reference"], cell=name, corner=corner_name, header=kit.header(corner),
                 netlist=self.netlist(name, folder, corner_name).name, vdd=corner["vdd"])["reference"]
         return self._references[key]
 
@@ -223,7 +193,7 @@ class Study:
         names = ["gain_low", "gain_high", "vos_low", "vos_high", "lost", "out_cm_low", "out_cm_high"]
         names += [f"held{index}" for index in range(1, len(held) + 1)]
         figures = self.run(
-            "settle", folder, names, cell=name, corner=corner_name, header=header(corner),
+            "settle", folder, names, cell=name, corner=corner_name, header=kit.header(corner),
             netlist=self.netlist(name, folder, corner_name, plant=plant).name, vdd=vdd, az=az, azb=azb,
             common_mode=common_mode, half_input=half, initial=self.initial(name, corner_name, discharged),
             observe=observed(candidate),
@@ -257,7 +227,7 @@ class Study:
         end = first + len(inputs) * CYCLE_NS
         names = ["out_static", "idd"] + [f"strobe{index}" for index in range(1, len(inputs) + 1)]
         figures = self.run(
-            "cycles", folder, names, cell=name, corner=corner_name, header=header(corner),
+            "cycles", folder, names, cell=name, corner=corner_name, header=kit.header(corner),
             netlist=self.netlist(name, folder, corner_name, plant=plant).name, vdd=vdd, az=az, azb=azb,
             reset=pwl(reset), common_mode=pwl(common_mode), half_input=pwl(half), static=static,
             initial=self.initial(name, corner_name, False), observe=observed(self.candidates[name]),
@@ -275,7 +245,7 @@ class Study:
         corner = self.corners[name and corner_name]
         candidate = self.candidates[name]
         vdd = corner["vdd"]
-        common = dict(cell=name, corner=corner_name, header=header(corner), vdd=vdd,
+        common = dict(cell=name, corner=corner_name, header=kit.header(corner), vdd=vdd,
                       f_low=NOISE_FROM_HZ, f_high=NOISE_TO_HZ)
         stages = [k for k, stage in enumerate(candidate["stages"], 1) if stage["aux"]]
         looped = [k for k, stage in enumerate(candidate["stages"], 1) if "loop" in stage]
@@ -347,7 +317,7 @@ class Study:
             devices += [(f"s{k}_{device[1:]}", f"x{k}.{device}") for device in names]
         storage = [node for node in storage_nodes(candidate) if node.startswith("ga")]
         figures = self.run("headroom", folder, [f"margin_{name}" for name, _ in devices], cell=name,
-                           corner=corner_name, header=header(corner), netlist=netlist, ports=ports,
+                           corner=corner_name, header=kit.header(corner), netlist=netlist, ports=ports,
                            vdd=corner["vdd"], common_mode=common_mode,
                            held=[(node, held[node]) for node in storage], devices=devices)
         worst = min(figures, key=figures.get)
@@ -363,7 +333,7 @@ class Study:
         az, azb, start, stop = phases(vdd, ZERO_NS, LONG_WINDOW_NS)
         plant = {"stage": 1, "kind": "pair", "value": f"pwl(0 0 {step:g}n 0 {step + EDGE_NS:g}n {PLANTED_VOLTS:g})"}
         return self.run("loop_step", folder, ["tau", "gm_loop", "gm_aux"], cell=name, corner=corner_name,
-                        header=header(corner), netlist=self.netlist(name, folder, corner_name, plant=plant).name, vdd=vdd,
+                        header=kit.header(corner), netlist=self.netlist(name, folder, corner_name, plant=plant).name, vdd=vdd,
                         az=az, azb=azb, initial=self.initial(name, corner_name, False), step=step,
                         early=step + early_ns, late=step + late_ns, stop=step + late_ns + 5)
 
@@ -401,7 +371,7 @@ class Study:
                     keys.append((name, corner, key))
                     jobs.append(job)
         results = {}
-        for key, result in zip(keys, run_all(jobs, workers, keep=ngspice.SimulationError)):
+        for key, result in zip(keys, ngspice.run_all(jobs, workers, keep=ngspice.SimulationError)):
             results.setdefault(key[:2], {})[key[2]] = result
         second, second_keys = [], []
         for (name, corner), runs in results.items():
@@ -414,7 +384,7 @@ class Study:
                 second_keys.append((name, corner, "noise"))
             second.append((self.headroom, (name, corner, held, self.corners[corner]["vdd"] / 2), {}))
             second_keys.append((name, corner, "headroom"))
-        for key, result in zip(second_keys, run_all(second, workers)):
+        for key, result in zip(second_keys, ngspice.run_all(second, workers)):
             results[key[:2]][key[2]] = result
         return [self.row(name, corner, results[(name, corner)]) for name in names for corner in corner_names]
 
@@ -440,7 +410,7 @@ class Study:
             raise NoGain(f"no gain at the strobe: the output sits at {runs['cycles_base']['strobes'][-1]:.3g} V")
         candidate = self.candidates[name]
         first = candidate["stages"][0]
-        mismatch = kit_mismatch()
+        mismatch = kit.mismatch()
         row = {"candidate": name, "corner": corner, "note": ""}
         failures = []
 
@@ -547,20 +517,6 @@ def area_um2(candidate, unit):
     return 4 * gates + 1.5 * resistors + capacitors
 
 
-def kit_mismatch(path=KIT / "continuous" / "models_global.spice"):
-    """Pelgrom terms of the kit's mismatch model: pfet threshold (V um), xhigh_po and MiM (fraction um)."""
-    names = {"vth": "sw_mm_vth0_sky130_fd_pr__pfet_g5v0d10v5", "res": "sw_mm_sky130_fd_pr__res_xhigh_po",
-             "mim": "sw_mm_cmim"}
-    text = Path(path).read_text()
-    values = {}
-    for key, name in names.items():
-        match = re.search(rf"\b{name}\s*=\s*([0-9.eE+-]+)", text)
-        if not match:
-            raise StudyError(f"{path}: no {name}")
-        values[key] = float(match.group(1))
-    return values
-
-
 def key_of(switch_name):
     """Resistor key of a switch: l1_s3n -> L1.S3N, s1 -> S1."""
     return ".".join(part.upper() for part in switch_name.split("_"))
@@ -661,18 +617,3 @@ def markdown(rows, deck_note):
         lines.append(f"Rough area: {candidate_rows[0]['area_um2']:.0f} um2.")
         lines.append("")
     return "\n".join(lines)
-
-
-def run_all(jobs, workers=None, keep=()):
-    """Run (callable, args, kwargs) jobs, one ngspice process each, on the given number of workers.
-    An exception of a kind in keep is returned in place of that job's result; any other is raised."""
-    workers = workers or os.cpu_count() or 1
-    with ThreadPoolExecutor(workers) as pool:
-        futures = [pool.submit(function, *args, **kwargs) for function, args, kwargs in jobs]
-        results = []
-        for future in futures:
-            try:
-                results.append(future.result())
-            except keep as error:
-                results.append(error)
-        return results

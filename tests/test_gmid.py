@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from arnos import gmid
+from arnos import gmid, kit
 from arnos.cells import ROOT
 
 CASES = ROOT / "tests" / "cases"
@@ -223,21 +223,21 @@ def test_mim_density_at_85c_by_hand(small, cap, density):
 
 
 def test_kit_corner_outside_the_cards_is_refused(small):
-    with pytest.raises(gmid.TableError, match="unknown resistor corner 'nokit'"):
+    with pytest.raises(kit.KitError, match="unknown resistor corner 'nokit'"):
         small.sheet_resistance(85.0, "nokit")
-    with pytest.raises(gmid.TableError, match="unknown capacitor corner 'nokit'"):
+    with pytest.raises(kit.KitError, match="unknown capacitor corner 'nokit'"):
         small.mim_density(85.0, "nokit")
     with pytest.raises(gmid.TableError, match="outside the tables"):
         small.sheet_resistance(150.0)
 
 
 def test_garbled_or_missing_kit_cards_are_refused():
-    tables = gmid.Tables(CASES / "gmid_small", kit=CASES / "kit_garbled")
-    with pytest.raises(gmid.TableError, match="no sw_sky130_fd_pr__res_xhigh_po_rs of the form"):
+    tables = gmid.Tables(CASES / "gmid_small", kit_folder=CASES / "kit_garbled")
+    with pytest.raises(kit.KitError, match="no sw_sky130_fd_pr__res_xhigh_po_rs of the form"):
         tables.sheet_resistance(85.0, "nom")
-    with pytest.raises(gmid.TableError, match="no resbody model with tc1, tc2 and tnom"):
+    with pytest.raises(kit.KitError, match="no resbody model with tc1, tc2 and tnom"):
         tables.sheet_resistance(85.0, "high")
-    with pytest.raises(gmid.TableError, match="parameters_cap_nom.spice: no such kit file"):
+    with pytest.raises(kit.KitError, match="parameters_cap_nom.spice: no such kit file"):
         tables.mim_density(85.0, "nom")
 
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from arnos import gmid, study
+from arnos import gmid, ngspice
 from test_gmid import faulty_module
 
 NFET, PFET = gmid.DEVICES
@@ -44,7 +44,7 @@ def direct(tmp_path_factory):
             for index, (device, process, temp, length, vgs, vds, vsb) in enumerate(CORNER_POINTS)]
     jobs += [(gmid.operating_point, (device, "tt", 85.0, length, vgs, vds, vsb, folder / f"warm{index}"), {})
              for index, (device, length, vgs, vds, vsb) in enumerate(WARM_POINTS)]
-    results = study.run_all(jobs, WORKERS)
+    results = ngspice.run_all(jobs, WORKERS)
     return results[:len(CORNER_POINTS)], results[len(CORNER_POINTS):]
 
 

@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from arnos import ngspice, pelgrom, study
+from arnos import kit, ngspice, pelgrom
 
 SAMPLES = 150
 
@@ -26,7 +26,7 @@ CHECKS = [
 
 
 def kit_term(name):
-    text = (study.KIT / "continuous" / "models_global.spice").read_text()
+    text = (kit.KIT / "continuous" / "models_global.spice").read_text()
     match = re.search(rf"^\+\s*{name}\s*=\s*([0-9.eE+-]+)", text, re.MULTILINE)
     assert match, f"no {name} in models_global.spice"
     return float(match.group(1))

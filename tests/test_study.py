@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from arnos import gmid, ngspice, preamp, study
+from arnos import kit, ngspice, preamp, study
 from arnos.cells import SizeError
 
 CASES = study.ROOT / "tests" / "cases"
@@ -78,8 +78,8 @@ def test_garbled_study_log_fails():
 
 
 def test_unknown_corner_model_fails():
-    with pytest.raises(study.StudyError, match="nokit"):
-        study.header({"process": "nokit", "res": "nom", "cap": "nom", "temp": 27.0, "vdd": 5.0})
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.header({"process": "nokit", "res": "nom", "cap": "nom", "temp": 27.0, "vdd": 5.0})
 
 
 def test_missing_limits_file_fails(tmp_path):
@@ -122,12 +122,12 @@ def test_nominal_sizes_match_the_kit():
     (25.0, "low", 1.0),
 ])
 def test_load_scale_follows_the_kit_temperature_coefficients(temp, res, hand):
-    assert preamp.xhigh_po_scale(temp, res) == pytest.approx(hand, rel=1e-9)
+    assert kit.xhigh_po_scale(temp, res) == pytest.approx(hand, rel=1e-9)
 
 
 def test_load_scale_rejects_an_unknown_resistor_corner():
-    with pytest.raises(gmid.TableError, match="nokit"):
-        preamp.xhigh_po_scale(27.0, "nokit")
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.xhigh_po_scale(27.0, "nokit")
 
 
 def _runs(candidate):
@@ -177,8 +177,8 @@ def test_row_without_gain_says_so():
 def test_run_all_keeps_only_the_named_errors():
     def fail(kind):
         raise kind("broken")
-    kept = study.run_all([(fail, (ngspice.SimulationError,), {}), (abs, (-2,), {})], workers=2,
+    kept = ngspice.run_all([(fail, (ngspice.SimulationError,), {}), (abs, (-2,), {})], workers=2,
                          keep=ngspice.SimulationError)
     assert isinstance(kept[0], ngspice.SimulationError) and kept[1] == 2
     with pytest.raises(ValueError):
-        study.run_all([(fail, (ValueError,), {})], workers=1, keep=ngspice.SimulationError)
+        ngspice.run_all([(fail, (ValueError,), {})], workers=1, keep=ngspice.SimulationError)

@@ -5,7 +5,7 @@ import math
 import jinja2
 import pytest
 
-from arnos import ngspice, study
+from arnos import kit, ngspice, study
 from arnos.cells import TEMPLATES
 
 BOLTZMANN = 1.380649e-23
@@ -28,7 +28,7 @@ def open_loop(tmp_path_factory):
              {"case": f"open_{case}", "windows": 0,
               "plant": None if value is None else {"stage": 1, "kind": "pair", "value": f"pwl(0 0 100n 0 101n {value:g})"}})
             for case, value in plants.items()]
-    return dict(zip(plants, study.run_all(jobs)))
+    return dict(zip(plants, ngspice.run_all(jobs)))
 
 
 @pytest.mark.parametrize("case, expected", [("plus", -1e-3), ("minus", 1e-3)])
@@ -42,7 +42,7 @@ def test_held_noise_of_one_storage_capacitor_is_kt_over_c(runner, corner, tmp_pa
     stage = runner.candidates["long_channel"]["stages"][0]
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined)
     deck = environment.get_template("study/ktc.sp.j2").render(
-        corner=corner, header=study.header(runner.corners[corner]), level=1.1, resistance=20e3,
+        corner=corner, header=kit.header(runner.corners[corner]), level=1.1, resistance=20e3,
         side=stage["cst_side"])
     figures = ngspice.figures(ngspice.run(deck, tmp_path, "ktc"), ["capacitance", "held_noise"])
     kelvin = runner.corners[corner]["temp"] + 273.15
@@ -70,7 +70,7 @@ def test_single_loop_reset_residual_follows_the_review_expression(runner):
             (runner.cycles, (name, "tt"), {"case": "step", "static_input": study.STEP_INPUT}),
             (runner.cycles, (name, "tt"), {"case": "pair2",
                                            "plant": {"stage": 2, "kind": "pair", "value": study.PLANTED_VOLTS}})]
-    base, step, planted = study.run_all(jobs)
+    base, step, planted = ngspice.run_all(jobs)
     runs = {"cycles_base": base, "cycles_step": step}
     at_strobe = study.strobe_gain(runs)
     static = (step["out_static"] - base["out_static"]) / study.STEP_INPUT
@@ -93,7 +93,7 @@ def test_ngspice_drops_the_xhigh_po_temperature_coefficient(tmp_path):
     for temp in (-40.0, 27.0, 125.0):
         corner = {"process": "tt", "res": "nom", "cap": "nom", "temp": temp, "vdd": 5.0}
         deck = "\n".join([
-            "* xhigh_po resistance against temperature", study.header(corner),
+            "* xhigh_po resistance against temperature", kit.header(corner),
             "v1 a 0 0.5", "x1 a 0 0 sky130_fd_pr__res_xhigh_po_5p73 L=14.09",
             ".control", "op", "let resistance = 0.5 / abs(i(v1))", "print resistance", ".endc", ".end", ""])
         log = ngspice.run(deck, tmp_path / f"t{temp:g}", "resistor")
