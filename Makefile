@@ -25,7 +25,7 @@ build/layout/%.gds: layout/%.tcl build/layout/%_params.tcl
 
 tables: build/gmid/pelgrom.csv
 
-build/gmid/pelgrom.csv: arnos/gmid.py arnos/pelgrom.py templates/tables/*.j2
+build/gmid/pelgrom.csv: arnos/kit.py arnos/gmid.py arnos/pelgrom.py templates/tables/*.j2
 	arnos tables
 
 test:

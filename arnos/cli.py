@@ -19,6 +19,9 @@ def main(argv=None):
     tables = commands.add_parser("tables", help="gm/ID tables and mismatch coefficients of the 5 V devices")
     tables.add_argument("--build", default="build")
     tables.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs")
+    tables.add_argument("--check", type=int, default=0, metavar="N",
+                        help="instead of building, compare N random lookups with direct operating points")
+    tables.add_argument("--seed", type=int, default=1, help="seed of the --check points")
     run_study = commands.add_parser("study", help="pre-amplifier candidates at every corner")
     run_study.add_argument("--sizes", default=str(study.SIZES))
     run_study.add_argument("--candidate", action="append", help="only this candidate (repeatable)")
@@ -27,6 +30,18 @@ def main(argv=None):
     run_study.add_argument("--build", default="build")
     run_study.add_argument("--table", default=None, help="also write the markdown table here")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "tables" and arguments.check:
+        try:
+            frame = gmid.spot_check(arguments.build, arguments.check, arguments.seed, arguments.jobs)
+        except (kit.KitError, ngspice.SimulationError) as error:
+            print(f"arnos: {error}", file=sys.stderr)
+            return 1
+        csv = Path(arguments.build) / "gmid" / f"check_{arguments.seed}.csv"
+        frame.to_csv(csv, index=False)
+        print(csv)
+        print(gmid.check_summary(frame))
+        return 0
 
     if arguments.command == "tables":
         start = time.monotonic()

@@ -131,3 +131,24 @@ def mismatch(path=KIT / "continuous" / "models_global.spice"):
             raise KitError(f"{path}: no {name}")
         values[key] = float(match.group(1))
     return values
+
+
+def length_bins(device, kit=KIT):
+    """Length bin edges (um) of a MOS device's model cards, read from lmin and lmax of every bin."""
+    path = Path(kit) / "continuous" / "models_fet.spice"
+    body = subcircuit(path, device)
+    match = re.search(rf"^M{device}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)", body, re.MULTILINE)
+    if not match:
+        raise KitError(f"{path}: no M device in {device}")
+    model = re.escape(match.group(1))
+    edges = set()
+    for card in re.finditer(rf"^\.model\s+{model}\.\d+\s+\w+(.*?)(?=^\.model|\Z)", read(path),
+                            re.MULTILINE | re.DOTALL):
+        for name in ("lmin", "lmax"):
+            value = re.search(rf"\b{name}\s*=\s*({NUMBER})", card.group(1))
+            if not value:
+                raise KitError(f"{path}: a bin of {match.group(1)} has no {name}")
+            edges.add(round(float(value.group(1)) * 1e6, 6))
+    if len(edges) < 2:
+        raise KitError(f"{path}: no length bins for {match.group(1)}")
+    return tuple(sorted(edges))

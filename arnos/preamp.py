@@ -12,6 +12,7 @@ SCHEMES = ("local", "single")
 SHEET_XHIGH_PO = 2000.0
 HEAD_XHIGH_PO = 26.6
 WIDTH_XHIGH_PO = 5.73
+END_XHIGH_PO = 0.0592  # drawn length less the body's effective length
 MIM_PER_UM2 = 2e-15
 MIM_GROW_UM = 0.15
 UNIT_CURRENT = 10e-6
@@ -33,7 +34,7 @@ def _number(table, key, where, least=None):
 def load_length(ohms):
     """Length of a 5.73 um xhigh_po resistor of the given nominal value."""
     width = WIDTH_XHIGH_PO - 0.056
-    return (ohms - 2 * HEAD_XHIGH_PO) * width / SHEET_XHIGH_PO + 0.0592
+    return (ohms - 2 * HEAD_XHIGH_PO) * width / SHEET_XHIGH_PO + END_XHIGH_PO
 
 
 def mim_side(farads):
@@ -115,16 +116,13 @@ def read(path):
     return candidates
 
 
-def render(candidate, source, plant=None, expose=False, resistors=None, load_scale=1.0):
-    """The candidate's netlist; plant = {stage, kind, value} puts one known mismatch in it,
-    and load_scale multiplies every xhigh_po length."""
-    if plant is not None and plant.get("kind") not in ("pair", "beta", "load", "loop"):
-        raise SizeError(f"unknown planted mismatch {plant!r}")
+def render(candidate, source, expose=False, resistors=None, load_scale=1.0):
+    """The candidate's netlist, every xhigh_po length multiplied by load_scale."""
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
     return environment.get_template("preamp/preamp.spice.j2").render(
-        source=Path(source).as_posix(), plant=plant, expose=expose, resistors=resistors or {},
+        source=Path(source).as_posix(), expose=expose, resistors=resistors or {},
         load_scale=load_scale, **candidate)
 
 

@@ -38,6 +38,8 @@ START_WINDOW_NS = 5000.0
 OBSERVED_STAGE = 3
 NOISE_FROM_HZ = 1e5
 NOISE_TO_HZ = 1e11
+PLANT_KINDS = ("pair", "beta", "load", "loop")
+KIT_PFET = "msky130_fd_pr__pfet_g5v0d10v5"
 
 
 class StudyError(RuntimeError):
@@ -113,17 +115,22 @@ class Study:
         self._references = {}
         self._lock = threading.Lock()
 
-    def netlist(self, name, folder, corner_name, plant=None, expose=False, resistors=None):
+    def netlist(self, name, folder, corner_name, expose=False, resistors=None):
         """The candidate's netlist in the run folder, its loads scaled to the corner's temperature."""
         source = self.sizes.resolve()
         if source.is_relative_to(ROOT):
             source = source.relative_to(ROOT)
-        corner = self.corners[corner_name]
         path = Path(folder) / f"{name}{'_exposed' if expose else ''}.spice"
-        path.write_text(preamp.render(self.candidates[name], source, plant=plant, expose=expose,
-                                      resistors=resistors,
-                                      load_scale=kit.xhigh_po_scale(corner["temp"], corner["res"])))
+        path.write_text(preamp.render(self.candidates[name], source, expose=expose, resistors=resistors,
+                                      load_scale=self.load_scale(corner_name)))
         return path
+
+    def load_scale(self, corner_name):
+        corner = self.corners[corner_name]
+        return kit.xhigh_po_scale(corner["temp"], corner["res"])
+
+    def planted(self, name, corner_name, plant):
+        return plant_in_bench(self.candidates[name], plant, self.load_scale(corner_name))
 
     def folder(self, name, bench, corner, case):
         path = self.build / name / f"{bench}_{corner}_{case}"
@@ -194,9 +201,9 @@ class Study:
         names += [f"held{index}" for index in range(1, len(held) + 1)]
         figures = self.run(
             "settle", folder, names, cell=name, corner=corner_name, header=kit.header(corner),
-            netlist=self.netlist(name, folder, corner_name, plant=plant).name, vdd=vdd, az=az, azb=azb,
-            common_mode=common_mode, half_input=half, initial=self.initial(name, corner_name, discharged),
-            observe=observed(candidate),
+            netlist=self.netlist(name, folder, corner_name).name, plant=self.planted(name, corner_name, plant),
+            vdd=vdd, az=az, azb=azb, common_mode=common_mode, half_input=half,
+            initial=self.initial(name, corner_name, discharged), observe=observed(candidate),
             init=f"pwl({pwl([(0, vdd), (INIT_NS, vdd), (INIT_NS + EDGE_NS, 0)])})" if discharged else 0,
             held=held, step_input=STEP_INPUT, t=times, stop=times["zero_high"] + 5, step=0.5)
         figures["held"] = {node: figures.pop(f"held{index}") for index, (node, _) in enumerate(held, 1)}
@@ -228,9 +235,9 @@ class Study:
         names = ["out_static", "idd"] + [f"strobe{index}" for index in range(1, len(inputs) + 1)]
         figures = self.run(
             "cycles", folder, names, cell=name, corner=corner_name, header=kit.header(corner),
-            netlist=self.netlist(name, folder, corner_name, plant=plant).name, vdd=vdd, az=az, azb=azb,
-            reset=pwl(reset), common_mode=pwl(common_mode), half_input=pwl(half), static=static,
-            initial=self.initial(name, corner_name, False), observe=observed(self.candidates[name]),
+            netlist=self.netlist(name, folder, corner_name).name, plant=self.planted(name, corner_name, plant),
+            vdd=vdd, az=az, azb=azb, reset=pwl(reset), common_mode=pwl(common_mode), half_input=pwl(half),
+            static=static, initial=self.initial(name, corner_name, False), observe=observed(self.candidates[name]),
             strobes=strobes, cycles_from=first, stop=end, step=0.5)
         figures["strobes"] = [figures.pop(f"strobe{index}") for index in range(1, len(inputs) + 1)]
         return figures
@@ -333,8 +340,9 @@ class Study:
         az, azb, start, stop = phases(vdd, ZERO_NS, LONG_WINDOW_NS)
         plant = {"stage": 1, "kind": "pair", "value": f"pwl(0 0 {step:g}n 0 {step + EDGE_NS:g}n {PLANTED_VOLTS:g})"}
         return self.run("loop_step", folder, ["tau", "gm_loop", "gm_aux"], cell=name, corner=corner_name,
-                        header=kit.header(corner), netlist=self.netlist(name, folder, corner_name, plant=plant).name, vdd=vdd,
-                        az=az, azb=azb, initial=self.initial(name, corner_name, False), step=step,
+                        header=kit.header(corner), netlist=self.netlist(name, folder, corner_name).name,
+                        plant=self.planted(name, corner_name, plant), vdd=vdd, az=az, azb=azb,
+                        initial=self.initial(name, corner_name, False), step=step,
                         early=step + early_ns, late=step + late_ns, stop=step + late_ns + 5)
 
     def first_jobs(self, name, corner):
@@ -486,6 +494,45 @@ def observed(candidate):
     if len(candidate["stages"]) > OBSERVED_STAGE:
         return f"xdut.o{OBSERVED_STAGE}p", f"xdut.o{OBSERVED_STAGE}n"
     return "outp", "outn"
+
+
+def plant_in_bench(candidate, plant, load_scale=1.0):
+    """The bench's side of one planted mismatch {stage, kind, value}: the value of a source of
+    its own between the input drive and the inp pin, and (device, parameter, operation, amount)
+    alters made before the run, where "gate" is the threshold shift that acts as a source in
+    series with the gate (templates/study/plant.j2). The netlist itself stays as drawn."""
+    bench = {"series": None, "gate": "inp", "alters": []}
+    if plant is None:
+        return bench
+    kind, k, value = plant.get("kind"), plant.get("stage"), plant.get("value")
+    if kind not in PLANT_KINDS:
+        raise StudyError(f"unknown planted mismatch {plant!r}")
+    stages = candidate["stages"]
+    if isinstance(k, bool) or not isinstance(k, int) or not 1 <= k <= len(stages):
+        raise StudyError(f"planted mismatch {plant!r}: no stage {k!r} in {len(stages)}")
+    if kind == "loop" and "loop" not in stages[k - 1]:
+        raise StudyError(f"planted mismatch {plant!r}: stage {k} has no loop")
+    if isinstance(value, str) and kind == "pair" and k == 1 and value.startswith("pwl(") and value.endswith(")"):
+        return dict(bench, series=value, gate="inp_gate")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        # ngspice sets an altered threshold at the start of an analysis only, so a change
+        # inside the netlist cannot step in time
+        raise StudyError(f"planted mismatch {plant!r}: expected a number, or a pwl() at a stage-1 gate")
+    if kind == "pair" and k == 1:
+        # inp drives the stage-1 gate alone, so a source at the pin is a source in series with it
+        return dict(bench, series=f"{value:.9g}", gate="inp_gate")
+    if kind == "load":
+        # The xhigh_po body is an expression source whose current scales with its m. That m
+        # reads 0 until the first analysis sets it to 1, so the bench sets it outright, which
+        # holds because the loads are drawn without m.
+        length = float(f"{stages[k - 1]['load_l'] * load_scale:.3f}")
+        body = length - preamp.END_XHIGH_PO
+        share = body / (body + value * length)
+        return dict(bench, alters=[(f"b.xdut.x{k}.xrln.x0.brbody", "m", "=", f"{share:.12g}")])
+    device = f"m.xdut.xl{k}.xo1.{KIT_PFET}" if kind == "loop" else f"m.xdut.x{k}.xma.{KIT_PFET}"
+    if kind == "beta":
+        return dict(bench, alters=[(device, "m", "*", f"{1 + value:.12g}")])
+    return dict(bench, alters=[(device, "delvto", "gate", f"{value:.12g}")])
 
 
 def stage_kinds(candidate):

@@ -520,8 +520,10 @@ study's figures come from (P5).
        auxiliary current from the stage-1 tail would remove the offset term but not the
        lost signal.
      - Cycle bench: the decision after the full-scale one, with mismatch, at every corner;
-       the stage-1 common-source error at the fall of rst.
-     - open; listed with comparator16:spec:decision_time
+       the stage-1 common-source error at the fall of rst. Later the recovery study of the
+       first cycles of a conversion and the recovery row of the offset Monte Carlo (R19,
+       R27).
+     - open; listed with comparator16:spec:recovery and comparator16:spec:decision_time
    * - P2
      - With the study's noise figures, a quarter Cst doubles the held noise to at most
        55.3 uV with the latch term (ff_hot), under the 60 uV row, so the fault
@@ -564,3 +566,252 @@ study's figures come from (P5).
        takes gm/ID from its tables.
      - doc/preamp_study.md
      - fixed
+
+Review of the plan after the study's choice
+-------------------------------------------
+
+This round reviewed the plan after the study's choice. Before the plan was changed to the
+chosen pre-amplifier, the study's figures were checked with independent decks (the chosen
+netlist, benches of their own and loads scaled to the corner), and the gm/ID tables
+against direct operating points off their grid. These decks reproduced the study's noise
+and common-mode figures within 3 % at ss_hot and ff_cold. The changed plan was then
+reviewed by one reviewer who had only the requirements, the plan and the study document.
+R19 came from both, R20 to R22 from the reviewer, and R23 to R27 from the independent
+decks and a Monte Carlo of their own. The figures in the second column are theirs and are
+not rerun here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R19
+     - After a full-scale first decision, inp falls from VREF to VREF/2 while inn stays at
+       VREF/2, with no mismatch. The stage-1 common source, about 9 pF of gate capacitance
+       to the two inputs, drops from 3.62 V to 2.04 V at tt and has come back only to
+       2.57 V by the strobe. The pre-amplifier gain at that strobe is 0 to 0.4 against 175
+       to 1030 in steady operation (tt, ss_hot, ss_cold and ff_cold), and the stage-3
+       output crosses zero at an input of +25 mV to beyond +300 mV. A reset of 15 ns or
+       30 ns does not help, because the pair needs 55 to 70 ns at tt. With 1 mV planted at
+       a stage-1 gate, even the decision two cycles later is wrong at tt and ff_cold. The
+       planned recovery figure, the stage-3 output over the steady gain, read about 1 mV
+       per mV and would have passed the 2.5 mV row.
+     - high
+     - The reset restores the stage-1 common source by design, so that the gain at the
+       next strobe is at least 90 % of its steady value, and the recovery row is the trip
+       point of that same decision, found by a search with a full-scale decision before
+       every step. Smaller steps (VREF/4 to VREF/32) left at most 61 uV. Case R27 later
+       made the lone VREF/2 step a reported figure, not a requirement.
+     - The recovery study of the first cycles of a conversion at six corners, with planted
+       offsets of both signs. Later the recovery row of the offset Monte Carlo and the
+       cycle bench.
+     - open; listed with comparator16:spec:recovery and comparator16:spec:decision_time
+   * - R20
+     - The study's start-up (5.85 us from discharged storage and a window) takes 19 s at
+       ss_hot for the pre-amplifier alone, and a whole offset sample 20.6 s to 22.6 s,
+       before the latch, the timer and parasitics are added. Each fault simulates its
+       whole row again, so one CI run holds 360 offset samples (two variants and the rerun
+       with the narrow device), 63 minutes on two cores for the offset row alone.
+     - medium
+     - Each sample starts from the operating point of the closed loops with its own
+       mismatch and then runs three windows. The whole start-up is run once per corner in
+       the cycle bench, nominal and with a planted offset. The time of a sample is
+       budgeted with the fault reruns counted, and case R28 later set its figures.
+     - The offset bench's timing (10 s a run on the schematic, 20 s an offset sample on
+       the extracted netlist) and the times that CI prints.
+     - open; listed with comparator16:spec:offset
+   * - R21
+     - With every Cst at a quarter the held noise doubles (14.5 to 33.5 uV at ff_hot), but
+       the total stays at 41.9 uV at most, so quarter_storage_cap cannot fail spec:noise
+       with the study's sizes. The patch does move the systematic offset to -72 uV
+       (ff_hot) and the reset discard to 64 uV per mV (ss_cold). This is case P2, found
+       again.
+     - medium
+     - No change to the design. The fault is kept, and its miss is listed unless the
+       sizer's own Cst sits close to its noise budget.
+     - The fault entry quarter_storage_cap, which prints its figures.
+     - open; expected miss listed with arnos:fault:quarter_storage_cap
+   * - R22
+     - With 32.5 uV sigma about a systematic offset of 35 uV, all 120 samples pass with a
+       probability of 97.6 %, not 99 %.
+     - medium
+     - The residual offset sigma is budgeted at 30.6 uV when the systematic offset reaches
+       35 uV (case P3).
+     - The sizer's offset budget check.
+     - open; listed with arnos:sizer:equations
+   * - R23
+     - At a pfet point at ff, 85 C and L = 1.3 um, near gm/ID 18, the lookup read id 200 %
+       and gds 207 % high, because temperatures between the tables were blended at a fixed
+       gate voltage. A length between 1 and 2 um added a further 16 % in id and 30 % in
+       gds. The kit bins its models by width, and at ss and -40 C an nfet of W = 5 um
+       carries 21 % more current per um than the tabled W = 10 um. The tables' own 85 C
+       check had been made at a single bias in strong inversion.
+     - high
+     - A temperature between the tables is interpolated at a fixed inversion level, with
+       the overdrive taken over the interpolated threshold and scaled with absolute
+       temperature, and log(id) interpolated in 1/T. The tables are made at the finger
+       widths of the layout generators, and each table carries its width in its name and
+       header. vsb is interpolated at a fixed overdrive too, log(id) along vgs and vds as a
+       Hermite curve through gm/ID and gds/ID, and length in 1/L within each of the kit's
+       length bins. Under 0.8 um only the grid lengths are tabled.
+     - tests/test_gmid_runs.py, with lookups against direct operating points off every
+       grid at once, at three inversion levels, for both devices and two process corners;
+       `arnos tables --check` at random points. The results are tabled in doc/tables.md.
+     - fixed; the twelve test points meet the bounds, the random points that miss are
+       listed in doc/tables.md
+   * - R24
+     - The pair's devices carry ad = as = pd = ps = 0, and the n-well tied to the common
+       source has no diode to the substrate. The schematic therefore leaves out about 0.5
+       to 1 pF on the common source, a figure taken from the kit's ps2nw card.
+     - medium
+     - The schematic netlists give the devices their junction areas and perimeters and the
+       well its diode, as drawn, so that schematic and extracted figures compare like with
+       like.
+     - The extracted benches against the schematic ones.
+     - open (no rendered netlists of the comparator yet)
+   * - R25
+     - The templates drew the stage-1 pair as W = 300 um with m = 4 and the tails with
+       m = N. The kit scales its threshold sigma by the instance parameter mult, which
+       ngspice leaves at 1 when only m is given, so each instance took one draw with the
+       sigma of a single unit. Eighty 300/2 um instances with m = 4 gave 0.505 and
+       0.422 mV sigma, the same as with m = 1, where the 1200/2 um area should give
+       0.245 mV. In a 20-sample Monte Carlo of the whole pre-amplifier at tt, the
+       correction lost between 0 V and VREF/2 was 7.9 uV sigma as rendered and 3.9 uV with
+       mult passed, which is the study's figure.
+     - medium
+     - Every multi-unit instance passes mult=N together with m=N, as the kit's own xschem
+       symbols do.
+     - tests/test_mult_mismatch.py, a device-level Monte Carlo of one m = 4 instance
+       against four single instances.
+     - fixed
+   * - R26
+     - In decks that cycle the study's netlist without mismatch (rst 5 ns, strobe 25 ns
+       after rst falls), the trip point at the strobe lies at -73 to -75 uV at
+       ff_cold, +15 uV at ss_hot and -5 uV at tt, where the study's static offset at
+       ff_cold is -19 uV. A decision at -76 uV then keeps only 1.5 to 3.8 uV of margin at
+       ff_cold, and 5 uV more from recovery turns it.
+     - medium
+     - The sizer predicts the offset at the strobe as well as the static one, and the
+       cause at ff_cold is to be found. The decision-time bench finds the trip point first
+       and takes its 76 uV of overdrive beyond it, which is the field's definition. The
+       offset row keeps measuring through real bit cycles.
+     - The cycle bench's trip point against the sizer at six corners, and the offset Monte
+       Carlo.
+     - open; listed with comparator16:spec:decision_time
+   * - R27
+     - The switching of the 16-bit reference (Section II-B) never moves inp alone by
+       VREF/2. After a full-scale first decision the P side falls by VREF/2 or stays, the
+       N side falls by VREF/4, and later steps halve. In decks that follow this switching
+       the stage-1 common source is back within 1 mV at the cycle-2 strobe, but the later
+       stages have not recovered, and the chain keeps only 0.43 to 0.79 of its steady gain
+       there (0.90 to 0.95 at cycle 3 and 0.97 to 0.99 from cycle 4). The stored
+       correction acts in full, so the trip point moves by about the raw stage-1 offset
+       times (1/share - 1), 0.52 to 0.70 mV per mV planted at cycle 2. Even with nothing
+       planted, the +-76 uV decision at cycle 2 is wrong at ss_hot for one sign and at
+       ff_cold.
+     - high
+     - The recovery row is the trip point of the second decision under the reference's
+       switching, found from that decision's own gain, and it must lie within the 2.5 mV
+       that the redundancy leaves to the comparator. The fine cycles must show under 5 uV
+       of recovery error. A restore is allowed where these figures need it. The lone
+       VREF/2 step of R19 is reported but not required.
+     - The recovery study at six corners with planted offsets, the recovery row of the
+       offset Monte Carlo, and the fine decisions of the cycle bench.
+     - open; listed with comparator16:spec:recovery
+
+The Monte Carlo of case R25 (20 samples at tt with the kit's mismatch, the whole start-up
+and four windows) put the residual offset at -11.1 uV mean, with the worst sample
+at -25.2 uV as rendered and at -16.6 uV with mult passed. The static offset is therefore
+far inside its +-150 uV row at tt.
+
+A probe of two restore directions for R19 found neither simple one sufficient. A tail
+boost switched in during the reset pushes its current into the 5 kOhm loads, which lifts
+the stage-1 output common mode to 2.5 V at 1 mA and cuts the steady gain at 0 V input from
+398 to 132 (1 mA) or to 2 (2 mA). A clamp of the common source to a replica follower
+reached 86 % to 92 % of the steady gain at tt, ss_hot and ff_cold, but moved the steady
+offset by about 70 uV per mV of raw offset. Switched at the follower's source, it moved
+the offset by 7 to 21 uV per mV and reached only 36 % to 52 %. A replica at the pair's own
+length is dragged down with the common source, while one at L = 0.5 um recovers within the
+reset.
+
+Review of recovery inside a conversion
+--------------------------------------
+
+This round reviewed the plan with recovery inside a conversion, as changed for R25 to R27.
+The reviewer had the requirements, the plan, Sections II and V of the 16-bit reference and
+the study document. It ran the study's netlist through the reference's switching with
+ideal decisions, planted offsets at stage 1 and stage 2, and timed the offset sample. It
+found no change that would ease a limit of the requirements. The figures in the second
+column are the reviewer's and are not rerun here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - R28
+     - On the schematic pre-amplifier alone, on one core, a run costs 2.3 s fixed, 1.6 s
+       per us of window and 0.165 s per bit cycle. The offset sample as planned (three
+       windows, two searches and four recovery conversions) then costs 11 to 15 s before
+       the latch, the timer, XSPICE and parasitics are added. The recovery conversions
+       alone add 16 core-minutes over the 360 samples.
+     - medium
+     - A run is budgeted at 10 s on the schematic and an offset sample at 20 s on the
+       extracted netlist. The recovery conversions follow the searches without windows of
+       their own. CI must finish within 60 minutes on the CI machine, and the two-core
+       time is printed as well.
+     - The offset bench's timing, with one sample timed on the extracted netlist, and the
+       times that CI prints.
+     - open; listed with comparator16:spec:offset
+   * - R29
+     - At ff_cold after a negative first decision, 1 mV planted at a stage-1 gate moves
+       the cycle-2 trip point from -64 uV to +1057 uV (1.12 mV per mV), and 2 mV moves it
+       to 2.17 mV, where the plan quoted 0.52 to 0.70 mV per mV. A pair sized on 0.70
+       could have 0.91 mV of raw sigma, whose worst case over 120 samples at 99 % is
+       4.0 mV, outside the 2.5 mV row.
+     - high
+     - The plan quotes 0.26 to 1.12 mV per mV. The sizer holds the stage-1 threshold sigma
+       under 2.5 mV / (3.93 x the worst sensitivity), about 0.55 mV, and the study's pair
+       (0.35 mV) gives 1.6 mV.
+     - A sizer test against a planted run at ff_cold with a negative first decision. Later
+       the recovery row of the offset Monte Carlo.
+     - open; listed with comparator16:spec:recovery
+   * - R30
+     - At ss_hot without mismatch, decision 7 comes right after the N side returns to 0 V,
+       a differential step of 35 mV at 4.5 V. Its trip point is -20.5 uV or -1.2 uV after
+       the two sign paths, against -10.8 uV after small steps. That is +-9.7 uV against
+       the 5 uV bound of the fine cycles, and no bench printed it.
+     - medium
+     - In the reference's array the first redundant bit follows C7 and C8 and corrects
+       decisions 1 to 7. The fine-cycle bound therefore starts at decision 8, after
+       differential steps of at most 40 mV, and the cycle bench prints it for both sign
+       paths at six corners.
+     - The cycle bench (rec_fine_uv).
+     - open; listed with comparator16:spec:decision_time
+   * - R31
+     - Under the reference's switching the second decision lies near zero only when inp
+       starts at 3VREF/4 or VREF/4. After a full-scale first decision it sees VREF/4.
+     - low
+     - The recovery conversions start from 3VREF/4 and VREF/4. The full-scale first
+       decision of R13 stays in the cycle bench.
+     - The stimulus of the offset bench's recovery conversions.
+     - open; listed with comparator16:spec:recovery
+   * - R32
+     - At ff_cold with a negative first decision and 2 mV planted, the linear estimate
+       from +-delta gave 2.42 mV where bracketing gave 2.17 mV, because the stage-3 output
+       was 0.8 V at zero input.
+     - low
+     - A second conversion is run at the estimate whenever the stage-3 output there
+       exceeds about 0.5 V.
+     - The unit tests of the recovery measurement.
+     - open; listed with comparator16:spec:recovery

@@ -1,10 +1,12 @@
 """gm/ID lookup on small hand-made tables, and the kit cards of xhigh_po and the MiM capacitor."""
 
 import importlib.util
+import math
 import shutil
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 from arnos import gmid, kit
@@ -13,24 +15,45 @@ from arnos.cells import ROOT
 CASES = ROOT / "tests" / "cases"
 FAULTS = ROOT / "tests" / "faults"
 NFET, PFET = gmid.DEVICES
-BIAS = dict(l=1.0, vgs=1.0, vds=2.0, vsb=0.0)
+BIAS = dict(w=1.0, l=1.0, vgs=1.0, vds=2.0, vsb=0.0)
+
+# the formulas of the hand-made tables
+sys.path.insert(0, str(CASES))
+import make_gmid_cases as formulas  # noqa: E402
+
+sys.path.pop(0)
 
 
-def read(folder, quantity, temp, **bias):
-    return gmid.Tables(CASES / folder).value(quantity, NFET, "tt", temp, **{**BIAS, **bias})
-
-
-@pytest.fixture
+@pytest.fixture(scope="module")
 def small():
     return gmid.Tables(CASES / "gmid_small")
 
 
-def test_temperature_names():
+def exact(quantity, temp, w, l, vgs, vds, vsb):
+    """The formula's own value, which the rules reproduce wherever they are exact."""
+    drain = formulas.current(temp, w, l, vgs, vds, vsb)
+    gm_id = formulas.gm_over_id(temp, vgs, vsb)
+    return {"id": drain, "gm": gm_id * drain, "gds": formulas.LAMBDA / (1 + formulas.LAMBDA * vds) * drain,
+            "vth": formulas.threshold(temp, vsb),
+            "cgg": 2e-15 + 0.5e-15 * math.tanh(vgs - formulas.threshold(temp, vsb))}[quantity]
+
+
+def test_names():
     assert [gmid.temp_name(temp) for temp in gmid.TEMPERATURES] == ["m40", "27", "125"]
-    assert gmid.file_name(PFET, "ss", -40.0) == "sky130_fd_pr__pfet_g5v0d10v5_ss_m40.csv"
+    assert gmid.file_name(PFET, "ss", -40.0, 4.0) == "sky130_fd_pr__pfet_g5v0d10v5_ss_m40_w4.csv"
 
 
-# temperature interpolation
+def test_sweep_grid():
+    grid = gmid.vgs_grid()
+    assert grid[0] == pytest.approx(gmid.VGS_SWEEPS[0][0]) and grid[-1] == pytest.approx(gmid.VGS_SWEEPS[-1][1])
+    assert np.all(np.diff(grid) > 0)
+    for value in gmid.NOISE_VGS:
+        assert np.isclose(grid, value).any()
+    assert set(gmid.NOISE_VDS) <= set(gmid.VDS) and set(gmid.NOISE_VSB) <= set(gmid.VSB)
+    assert len(gmid.instances(NFET)) == len(gmid.WIDTHS[NFET]) * len(gmid.LENGTHS)
+
+
+# temperature neighbours
 
 @pytest.mark.parametrize("temp, expected", [
     (85.0, (27.0, 125.0, 58 / 98)), (0.0, (-40.0, 27.0, 40 / 67)),
@@ -51,81 +74,139 @@ def test_temperature_outside_the_tables_is_refused(temp):
         gmid.neighbours(temp)
 
 
-@pytest.mark.parametrize("folder, low, high", [("gmid_small", 1.0, 1.5), ("gmid_swapped", 1.5, 1.0)])
-def test_85c_lies_between_the_neighbours_nearer_the_125c_table(folder, low, high):
-    """The swapped tables hold the 125 C data in the 27 C file and the reverse, so the same
-    rule has to land on the other side; id rises with temperature and vth falls, both orders."""
+def test_reciprocal_weight_by_hand():
+    hand = (1 / 300.15 - 1 / 358.15) / (1 / 300.15 - 1 / 398.15)
+    assert gmid.reciprocal_weight(85.0, 27.0, 125.0) == pytest.approx(hand, rel=1e-12)
+    assert gmid.reciprocal_weight(27.0, 27.0, 125.0) == 0.0
+
+
+# the grid itself
+
+@pytest.mark.parametrize("quantity", ["id", "gm", "gds", "vth", "cgg"])
+@pytest.mark.parametrize("point", [(27.0, 1.0, 1.0, 1.0, 2.0, 0.0), (-40.0, 2.0, 4.0, 0.6, 0.5, 2.0),
+                                   (125.0, 1.0, 0.5, 1.8, 3.0, 1.0)])
+def test_grid_points_read_back(small, quantity, point):
+    temp, w, l, vgs, vds, vsb = point
+    found = small.value(quantity, NFET, "tt", temp, w, l, vgs, vds, vsb)
+    assert found == pytest.approx(exact(quantity, *point), rel=1e-8)
+
+
+def test_width_picks_its_own_table(small):
+    narrow = small.value("id", NFET, "tt", 27.0, **BIAS)
+    wide = small.value("id", NFET, "tt", 27.0, **{**BIAS, "w": 2.0})
+    assert narrow / wide == pytest.approx(1.1, rel=1e-8)
+
+
+def test_width_with_no_table_names_the_widths_that_exist(small):
+    with pytest.raises(gmid.TableError, match=r"no table of .*nfet.* at W = 3 um; the widths with tables are 1, 2 um"):
+        small.value("id", NFET, "tt", 27.0, **{**BIAS, "w": 3.0})
+
+
+# interpolation rules, each exact on the hand-made formulas up to the cubic along vgs
+
+@pytest.mark.parametrize("quantity", ["id", "gm", "gds", "vth"])
+@pytest.mark.parametrize("vgs", [0.75, 1.23, 1.61])
+def test_vgs_between_grid_points(small, quantity, vgs):
+    found = small.value(quantity, NFET, "tt", 27.0, 1.0, 1.0, vgs, 2.0, 0.0)
+    assert found == pytest.approx(exact(quantity, 27.0, 1.0, 1.0, vgs, 2.0, 0.0), rel=2e-3)
+
+
+@pytest.mark.parametrize("quantity", ["id", "gm", "gds"])
+def test_vds_between_grid_points_follows_gds(small, quantity):
+    found = small.value(quantity, NFET, "tt", 27.0, 1.0, 1.0, 1.2, 1.4, 0.0)
+    assert found == pytest.approx(exact(quantity, 27.0, 1.0, 1.0, 1.2, 1.4, 0.0), rel=1e-5)
+
+
+@pytest.mark.parametrize("quantity", ["id", "gm", "vth"])
+@pytest.mark.parametrize("vsb", [0.3, 1.5])
+def test_vsb_between_grid_points_at_a_fixed_inversion_level(small, quantity, vsb):
+    """The threshold moves by 0.2 V over the vsb grid; read at a fixed gate voltage, id would
+    be wrong by a factor."""
+    found = small.value(quantity, NFET, "tt", 27.0, 1.0, 1.0, 1.2, 2.0, vsb)
+    assert found == pytest.approx(exact(quantity, 27.0, 1.0, 1.0, 1.2, 2.0, vsb), rel=2e-3)
+
+
+@pytest.mark.parametrize("length", [1.5, 1.3, 3.0, 2.5])
+def test_length_inside_one_bin_only(small, length):
+    """log(id) is linear in 1/L on each side of the 2 um bin edge, with a kink there; taken
+    across the edge, 1.5 um and 3 um would be off by about 2 %."""
+    found = small.value("id", NFET, "tt", 27.0, 1.0, length, 1.2, 2.0, 0.0)
+    assert found == pytest.approx(exact("id", 27.0, 1.0, length, 1.2, 2.0, 0.0), rel=1e-6)
+
+
+def test_short_length_is_tabled_at_grid_lengths_only(small):
+    found = small.value("id", NFET, "tt", 27.0, 1.0, 0.5, 1.2, 2.0, 0.0)
+    assert found == pytest.approx(exact("id", 27.0, 1.0, 0.5, 1.2, 2.0, 0.0), rel=1e-8)
+    with pytest.raises(gmid.TableError, match=r"l = 0.75 um: under 1 um only the grid lengths 0.5 um are tabled"):
+        small.value("id", NFET, "tt", 27.0, 1.0, 0.75, 1.2, 2.0, 0.0)
+
+
+@pytest.mark.parametrize("quantity", ["id", "gm", "vth", "gds"])
+@pytest.mark.parametrize("temp", [85.0, 0.0, 101.3])
+def test_temperature_between_tables_at_a_fixed_inversion_level(small, quantity, temp):
+    found = small.value(quantity, NFET, "tt", temp, 1.0, 1.0, 1.0, 2.0, 0.0)
+    assert found == pytest.approx(exact(quantity, temp, 1.0, 1.0, 1.0, 2.0, 0.0), rel=2e-3)
+
+
+def test_fixed_gate_voltage_would_miss_by_a_factor(small):
+    """The rule the tables had before: a blend of the two tables at the same vgs. Here it is
+    more than 25 % off in weak inversion, which the rule above is not."""
     weight = 58 / 98
-    current = 1e-6 * (1 + 0.2) / 1.0
-    assert read(folder, "id", 85.0) == pytest.approx(current * (low + weight * (high - low)), rel=1e-9)
-    vth = {1.0: 0.8, 1.5: 0.8 - 0.098}
-    assert read(folder, "vth", 85.0) == pytest.approx(vth[low] + weight * (vth[high] - vth[low]), rel=1e-9)
+    low = small.value("id", NFET, "tt", 27.0, 1.0, 1.0, 0.7, 2.0, 0.0)
+    high = small.value("id", NFET, "tt", 125.0, 1.0, 1.0, 0.7, 2.0, 0.0)
+    truth = exact("id", 85.0, 1.0, 1.0, 0.7, 2.0, 0.0)
+    assert abs((low + weight * (high - low)) / truth - 1) > 0.25
+    assert small.value("id", NFET, "tt", 85.0, 1.0, 1.0, 0.7, 2.0, 0.0) == pytest.approx(truth, rel=2e-3)
 
 
-@pytest.mark.parametrize("temp, expected", [(-40.0, 0.8), (27.0, 1.0), (125.0, 1.5), (0.0, 0.8 + 40 / 67 * 0.2)])
-def test_table_temperatures_read_their_own_file(temp, expected):
-    assert read("gmid_small", "id", temp) == pytest.approx(1.2e-6 * expected, rel=1e-9)
-
-
-def test_every_quantity_follows_the_same_rule(small):
+@pytest.mark.parametrize("folder, low, high", [("gmid_small", 27.0, 125.0), ("gmid_swapped", 125.0, 27.0)])
+def test_85c_threshold_lies_between_the_neighbours_nearer_the_125c_table(folder, low, high):
+    """The swapped tables hold the 125 C values in the 27 C file and the reverse, so the
+    same rule has to land on the other side."""
+    tables = gmid.Tables(CASES / folder)
     weight = 58 / 98
-    for quantity in gmid.QUANTITIES:
-        at_85 = small.value(quantity, NFET, "tt", 85.0, 1.0, 1.5, 2.0, 0.0)
-        low = small.value(quantity, NFET, "tt", 27.0, 1.0, 1.5, 2.0, 0.0)
-        high = small.value(quantity, NFET, "tt", 125.0, 1.0, 1.5, 2.0, 0.0)
-        assert at_85 == pytest.approx(low + weight * (high - low), rel=1e-9), quantity
-
-
-# bias grid
-
-def test_grid_points_read_back(small):
-    assert small.value("gm", NFET, "tt", 27.0, 2.0, 1.0, 1.0, 1.0) == pytest.approx(9.9e-6, rel=1e-9)
-    assert small.value("gm_id", NFET, "tt", 27.0, 1.0, 0.5, 1.0, 0.0) == pytest.approx(20.0, rel=1e-9)
-    assert small.value("ft", NFET, "tt", 27.0, 1.0, 1.0, 2.0, 0.0) == pytest.approx(
-        1.2e-5 / (2 * 3.141592653589793 * 2e-15), rel=1e-9)
-
-
-def test_id_is_interpolated_on_a_log_scale_and_gm_as_its_ratio(small):
-    current = small.value("id", NFET, "tt", 27.0, 1.0, 1.25, 2.0, 0.0)
-    assert current == pytest.approx((1.2e-6 * 2.7e-6) ** 0.5, rel=1e-9)
-    assert small.value("gm", NFET, "tt", 27.0, 1.0, 1.25, 2.0, 0.0) == pytest.approx(current * 7.5, rel=1e-9)
+    expected = formulas.threshold(low, 0.0) + weight * (formulas.threshold(high, 0.0) - formulas.threshold(low, 0.0))
+    assert tables.value("vth", NFET, "tt", 85.0, 1.0, 1.0, 1.0, 2.0, 0.0) == pytest.approx(expected, rel=1e-9)
 
 
 def test_arrays_of_vgs(small):
-    values = small.value("id", NFET, "tt", 27.0, 1.0, [0.5, 1.0, 1.5], 2.0, 0.0)
-    assert values == pytest.approx([3e-7, 1.2e-6, 2.7e-6], rel=1e-9)
+    gates = [0.6, 1.0, 1.4]
+    values = small.value("id", NFET, "tt", 27.0, 1.0, 1.0, gates, 2.0, 0.0)
+    assert values == pytest.approx([exact("id", 27.0, 1.0, 1.0, gate, 2.0, 0.0) for gate in gates], rel=1e-8)
 
 
 @pytest.mark.parametrize("bias, axis", [
-    (dict(l=2.001), "l"), (dict(l=0.999), "l"), (dict(vgs=1.501), "vgs"), (dict(vgs=0.499), "vgs"),
-    (dict(vds=0.99), "vds"), (dict(vds=2.01), "vds"), (dict(vsb=-0.01), "vsb"), (dict(vsb=1.01), "vsb"),
+    (dict(l=4.01), "l"), (dict(l=0.49), "l"), (dict(vgs=1.801), "vgs"), (dict(vgs=0.299), "vgs"),
+    (dict(vds=0.49), "vds"), (dict(vds=3.01), "vds"), (dict(vsb=-0.01), "vsb"), (dict(vsb=2.01), "vsb"),
 ])
 def test_bias_outside_the_grid_is_refused(small, bias, axis):
     with pytest.raises(gmid.TableError, match=rf"^{axis} = .* is outside the table"):
-        small.value("id", NFET, "tt", 85.0, **{**BIAS, **bias})
+        small.value("id", NFET, "tt", 27.0, **{**BIAS, **bias})
 
 
-@pytest.mark.parametrize("value", [float("nan"), None, "1.0", True])
+@pytest.mark.parametrize("value", [float("nan"), None, "1.0", True, []])
 def test_bias_that_is_not_a_number_is_refused(small, value):
     with pytest.raises(gmid.TableError, match="not a number"):
-        small.value("id", NFET, "tt", 27.0, 1.0, value, 2.0, 0.0)
+        small.value("id", NFET, "tt", 27.0, 1.0, 1.0, value, 2.0, 0.0)
+
+
+def test_only_vgs_may_be_an_array(small):
+    with pytest.raises(gmid.TableError, match="only vgs may be an array"):
+        small.value("id", NFET, "tt", 27.0, 1.0, [1.0, 2.0], 1.0, 2.0, 0.0)
 
 
 def test_gamma_has_its_own_grid(small):
-    assert small.value("gamma", NFET, "tt", 27.0, 1.0, 1.5, 2.0, 0.0) == pytest.approx(0.85)
-    with pytest.raises(gmid.TableError, match="vgs = 0.5 V is outside the gamma grid"):
-        small.value("gamma", NFET, "tt", 27.0, 1.0, 0.5, 2.0, 0.0)
+    assert small.value("gamma", NFET, "tt", 27.0, 1.0, 1.0, 0.5, 2.0, 0.0) == pytest.approx(0.85)
+    assert small.value("gamma", NFET, "tt", 27.0, 1.0, 1.0, 0.75, 1.5, 0.5) == pytest.approx(0.875, rel=1e-9)
+    with pytest.raises(gmid.TableError, match="vgs = 0.4 V is outside the gamma grid"):
+        small.value("gamma", NFET, "tt", 27.0, 1.0, 1.0, 0.4, 2.0, 0.0)
 
 
-def test_gamma_between_its_grid_points(small):
-    assert small.value("gamma", NFET, "tt", 27.0, 1.0, 1.25, 1.5, 0.5) == pytest.approx(0.825, rel=1e-9)
-
-
-@pytest.mark.parametrize("bias", [(2.0, 1.5, 2.0, 1.0), (1.5, 1.25, 1.5, 0.5), (1.99, 1.49, 1.99, 0.99)])
+@pytest.mark.parametrize("bias", [(2.0, 1.0, 2.0, 1.0), (1.5, 0.75, 1.5, 0.5), (1.99, 0.99, 1.99, 0.99)])
 def test_gamma_where_the_noise_model_gave_none_is_refused(small, bias):
-    """The 27 C table has no gamma at l 2, vgs 1.5, vds 2, vsb 1: that point and the cell around it."""
+    """The 27 C table has no gamma at l 2, vgs 1, vds 2, vsb 1: that point and the cell around it."""
     with pytest.raises(gmid.TableError, match="no gamma next to this bias"):
-        small.value("gamma", NFET, "tt", 27.0, *bias)
+        small.value("gamma", NFET, "tt", 27.0, 1.0, *bias)
 
 
 def test_unknown_quantity_is_refused(small):
@@ -136,12 +217,12 @@ def test_unknown_quantity_is_refused(small):
 # missing tables and names
 
 def test_missing_table_is_named(tmp_path):
-    with pytest.raises(gmid.TableError, match=r"sky130_fd_pr__nfet_g5v0d10v5_tt_27.csv: no table"):
+    with pytest.raises(gmid.TableError, match=r"sky130_fd_pr__nfet_g5v0d10v5_tt_27_w1.csv: no table"):
         gmid.Tables(tmp_path).value("id", NFET, "tt", 27.0, **BIAS)
 
 
 def test_missing_neighbour_is_named(small):
-    with pytest.raises(gmid.TableError, match=r"pfet_g5v0d10v5_tt_27.csv: no table"):
+    with pytest.raises(gmid.TableError, match=r"pfet_g5v0d10v5_tt_27_w1.csv: no table"):
         small.value("id", PFET, "tt", 85.0, **BIAS)
 
 
@@ -165,6 +246,9 @@ def test_corner_outside_the_tables_is_refused(small):
     ("repeated_row", "24 rows do not fill"),
     ("header_temp", "the header gives temp '125', expected '27'"),
     ("no_temp", "the header gives temp None"),
+    ("header_width", "the header gives width '2', expected '1'"),
+    ("no_bins", "no rising length bins"),
+    ("no_continuous", "no length from which the table is continuous"),
     ("missing_column", "expected l, vgs, vds, vsb, id"),
     ("no_gamma_grid", "no gamma vds grid"),
     ("gamma_grid_off_table", "the gamma vds grid is not on the table grid"),
@@ -173,26 +257,33 @@ def test_corner_outside_the_tables_is_refused(small):
 ])
 def test_garbled_table_is_refused(case, message):
     with pytest.raises(gmid.TableError, match=message):
-        gmid.Table(CASES / "gmid_garbled" / f"{case}.csv", NFET, "tt", 27.0)
+        gmid.Table(CASES / "gmid_garbled" / f"{case}.csv", NFET, "tt", 27.0, 1.0)
 
 
 # gm/ID lookup
 
-@pytest.mark.parametrize("length, gm_id, vgs", [
-    (1.0, 7.5, 1.25), (1.0, 20.0, 0.5), (1.0, 5.0, 1.5),
-    # the peak of this curve is at 1 V, so 17.5 /V is found once on each side of it
-    (2.0, 17.5, 1.0 + 2.5 / 15 * 0.5), (2.0, 20.0, 1.0),
-])
-def test_vgs_at_gm_id_is_on_the_strong_inversion_side(small, length, gm_id, vgs):
-    found = small.at_gm_id(gm_id, NFET, "tt", 27.0, length, 2.0, 0.0)
-    assert found["vgs"] == pytest.approx(vgs, rel=1e-9)
-    assert found["id"] == pytest.approx(small.value("id", NFET, "tt", 27.0, length, vgs, 2.0, 0.0), rel=1e-9)
+@pytest.mark.parametrize("temp", [27.0, 85.0])
+@pytest.mark.parametrize("target", [6.0, 12.0, 18.0])
+def test_vgs_at_gm_id_lands_on_its_target(small, temp, target):
+    found = small.at_gm_id(target, NFET, "tt", temp, 1.0, 1.0, 2.0, 0.0)
+    check = small.value("gm_id", NFET, "tt", temp, 1.0, 1.0, found["vgs"], 2.0, 0.0)
+    assert check == pytest.approx(target, rel=1e-6)
+    assert found["id"] == pytest.approx(small.value("id", NFET, "tt", temp, 1.0, 1.0, found["vgs"], 2.0, 0.0))
+    assert formulas.gm_over_id(temp, found["vgs"], 0.0) == pytest.approx(target, rel=2e-3)
 
 
-@pytest.mark.parametrize("gm_id", [20.01, 4.99])
-def test_gm_id_just_outside_the_curve_is_refused(small, gm_id):
-    with pytest.raises(gmid.TableError, match=r"outside 5 to 20 /V"):
-        small.at_gm_id(gm_id, NFET, "tt", 27.0, 1.0, 2.0, 0.0)
+def test_largest_gm_id_is_at_the_current_floor(small):
+    gates, curve, currents = small.gm_id_curve(NFET, "tt", 27.0, 1.0, 1.0, 2.0, 0.0)
+    assert currents.min() >= gmid.CURRENT_FLOOR and currents[0] < 2 * gmid.CURRENT_FLOOR
+    assert np.argmax(curve) == 0
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.01])
+def test_gm_id_just_outside_the_curve_is_refused(small, offset):
+    gates, curve, _ = small.gm_id_curve(NFET, "tt", 27.0, 1.0, 1.0, 2.0, 0.0)
+    target = curve.max() + offset if offset > 0 else curve.min() + offset
+    with pytest.raises(gmid.TableError, match=r"gm/ID = .* /V is outside"):
+        small.at_gm_id(target, NFET, "tt", 27.0, 1.0, 1.0, 2.0, 0.0)
 
 
 # kit cards
@@ -241,6 +332,14 @@ def test_garbled_or_missing_kit_cards_are_refused():
         tables.mim_density(85.0, "nom")
 
 
+def test_length_bins_from_the_kit():
+    bins = kit.length_bins(PFET)
+    assert bins[0] == 0.5 and 8.0 in bins and all(np.diff(bins) > 0)
+    assert kit.length_bins(NFET) == bins
+    with pytest.raises(kit.KitError, match="no subcircuit nokit"):
+        kit.length_bins("nokit")
+
+
 # deliberate fault
 
 def faulty_module(tmp_path):
@@ -251,7 +350,9 @@ def faulty_module(tmp_path):
     result = subprocess.run(["patch", "-p1", "-d", str(tmp_path), "-i", str(FAULTS / "temp_interp_sign.patch")],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stdout + result.stderr
-    spec = importlib.util.spec_from_file_location("arnos._gmid_fault", copy)
+    source = copy.read_text().replace("from . import kit, ngspice", "from arnos import kit, ngspice")
+    copy.write_text(source.replace("from .cells import TEMPLATES", "from arnos.cells import TEMPLATES"))
+    spec = importlib.util.spec_from_file_location("arnos_gmid_fault", copy)
     module = importlib.util.module_from_spec(spec)
     sys.modules[spec.name] = module
     try:
@@ -287,13 +388,10 @@ def test_fault_patch_moves_the_85c_values(tmp_path):
 # plot
 
 def test_plot_writes_both_figures(tmp_path):
-    pytest.importorskip("matplotlib", reason="matplotlib is not among the dependencies in pyproject.toml yet")
     shutil.copytree(CASES / "gmid_small" / "gmid", tmp_path / "gmid")
-    for temp in gmid.TEMPERATURES:
-        name = gmid.file_name(NFET, "tt", temp)
-        shutil.copy(tmp_path / "gmid" / name, tmp_path / "gmid" / name.replace("nfet", "pfet"))
-        path = tmp_path / "gmid" / name.replace("nfet", "pfet")
-        path.write_text(path.read_text().replace(NFET, PFET))
+    for path in list((tmp_path / "gmid").glob("*.csv")):
+        twin = tmp_path / "gmid" / path.name.replace("nfet", "pfet")
+        twin.write_text(path.read_text().replace(NFET, PFET))
     paths = gmid.plot(tmp_path, length=1.0, vds=2.0)
     assert [path.name for path in paths] == ["gm_id_tt_l1.png", "ft_tt_l1.png"]
     assert all(path.stat().st_size > 10_000 for path in paths)
@@ -303,3 +401,40 @@ def test_plot_without_matplotlib_says_so(tmp_path, monkeypatch):
     monkeypatch.setitem(sys.modules, "matplotlib", None)
     with pytest.raises(gmid.TableError, match="need matplotlib"):
         gmid.plot(CASES / "gmid_small")
+
+
+# accuracy judge
+
+GOOD_ROW = {"id_error": 0.0, "gm_error": 0.0, "gds_error": 0.0, "cgg_error": 0.0}
+
+
+@pytest.mark.parametrize("quantity, error", [("id", 0.0301), ("id", -0.0301), ("gm", 0.0301), ("gm", -0.0301),
+                                             ("gds", 0.1001), ("gds", -0.1001), ("cgg", 0.1001), ("cgg", -0.1001)])
+def test_an_error_just_past_its_bound_misses(quantity, error):
+    assert gmid.misses({**GOOD_ROW, f"{quantity}_error": error}) == [quantity]
+
+
+@pytest.mark.parametrize("quantity, error", [("id", 0.0299), ("gm", -0.0299), ("gds", 0.0999), ("cgg", -0.0999)])
+def test_an_error_just_inside_its_bound_passes(quantity, error):
+    assert gmid.misses({**GOOD_ROW, f"{quantity}_error": error}) == []
+
+
+@pytest.mark.parametrize("value", [None, math.nan, "0.01", True])
+def test_a_missing_or_garbled_error_misses(value):
+    row = {**GOOD_ROW, "gds_error": value}
+    if value is None:
+        del row["gds_error"]
+    assert gmid.misses(row) == ["gds"]
+
+
+def test_summary_names_the_largest_error_in_either_order():
+    import pandas as pd
+
+    rows = [{"device": NFET, "process": "tt", "temp": 85.0, "w": 1.0, "l": 1.3, "vgs": 1.0, "vds": 1.0, "vsb": 0.0,
+             "gm_id": 10.0, "id_error": error, "gm_error": 0.0, "gds_error": 0.0, "cgg_error": 0.0}
+            for error in (0.012, -0.021)]
+    for ordered in (rows, rows[::-1]):
+        frame = pd.DataFrame(ordered)
+        frame["misses"] = [" ".join(gmid.misses(row)) for row in ordered]
+        summary = gmid.check_summary(frame)
+        assert "id: largest 2.10 %" in summary and "0 of 2 points beyond a bound" in summary

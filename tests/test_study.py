@@ -105,8 +105,89 @@ def test_bad_study_sizes_fail(case, words):
 
 def test_unknown_planted_mismatch_fails():
     candidate = preamp.read(study.SIZES)["long_channel"]
-    with pytest.raises(SizeError, match="unknown planted mismatch"):
-        preamp.render(candidate, "spec/preamp_study.toml", plant={"stage": 1, "kind": "width", "value": 1})
+    with pytest.raises(study.StudyError, match="unknown planted mismatch"):
+        study.plant_in_bench(candidate, {"stage": 1, "kind": "width", "value": 1})
+
+
+@pytest.mark.parametrize("name", ["reference", "single_loop", "long_channel"])
+def test_product_netlist_holds_no_plant(name):
+    candidate = preamp.read(study.SIZES)[name]
+    text = preamp.render(candidate, "spec/preamp_study.toml").lower()
+    assert "plant" not in text and "\nv" not in text
+    with pytest.raises(TypeError):
+        preamp.render(candidate, "spec/preamp_study.toml", plant={"stage": 1, "kind": "pair", "value": 1e-3})
+
+
+def test_stage1_offset_is_a_source_at_the_pin():
+    candidate = preamp.read(study.SIZES)["long_channel"]
+    for value in (1e-3, "pwl(0 0 100n 0 101n 0.001)"):
+        bench = study.plant_in_bench(candidate, {"stage": 1, "kind": "pair", "value": value})
+        assert bench["gate"] == "inp_gate" and bench["alters"] == []
+        assert bench["series"] in ("0.001", value)
+
+
+@pytest.mark.parametrize("kind, stage, device, parameter, operation, amount", [
+    ("pair", 2, "m.xdut.x2.xma.msky130_fd_pr__pfet_g5v0d10v5", "delvto", "gate", "0.001"),
+    ("pair", 3, "m.xdut.x3.xma.msky130_fd_pr__pfet_g5v0d10v5", "delvto", "gate", "0.001"),
+    ("loop", 1, "m.xdut.xl1.xo1.msky130_fd_pr__pfet_g5v0d10v5", "delvto", "gate", "0.001"),
+    ("loop", 4, "m.xdut.xl4.xo1.msky130_fd_pr__pfet_g5v0d10v5", "delvto", "gate", "0.001"),
+    ("beta", 1, "m.xdut.x1.xma.msky130_fd_pr__pfet_g5v0d10v5", "m", "*", "1.001"),
+])
+def test_plant_inside_a_stage_alters_its_device(kind, stage, device, parameter, operation, amount):
+    candidate = preamp.read(study.SIZES)["long_channel"]
+    value = 0.001
+    bench = study.plant_in_bench(candidate, {"stage": stage, "kind": kind, "value": value})
+    assert bench["series"] is None and bench["gate"] == "inp"
+    assert bench["alters"] == [(device, parameter, operation, amount)]
+
+
+def test_load_plant_is_one_percent_of_the_drawn_length():
+    candidate = preamp.read(study.SIZES)["long_channel"]
+    scale = kit.xhigh_po_scale(-40.0, "high")
+    bench = study.plant_in_bench(candidate, {"stage": 2, "kind": "load", "value": 0.01}, scale)
+    [(device, parameter, operation, amount)] = bench["alters"]
+    assert (device, parameter, operation) == ("b.xdut.x2.xrln.x0.brbody", "m", "=")
+    length = round(candidate["stages"][1]["load_l"] * scale, 3)
+    # the body current scales with m, so 1/m is the body resistance of a 1 % longer load
+    assert 1 / float(amount) == pytest.approx((1.01 * length - 0.0592) / (length - 0.0592), rel=1e-10)
+
+
+@pytest.mark.parametrize("name, plant, words", [
+    ("long_channel", {"stage": 0, "kind": "pair", "value": 1e-3}, "no stage 0"),
+    ("long_channel", {"stage": 5, "kind": "pair", "value": 1e-3}, "no stage 5"),
+    ("long_channel", {"stage": True, "kind": "pair", "value": 1e-3}, "no stage True"),
+    ("long_channel", {"stage": "1", "kind": "pair", "value": 1e-3}, "no stage '1'"),
+    ("long_channel", {"kind": "pair", "value": 1e-3}, "no stage None"),
+    ("single_loop", {"stage": 2, "kind": "loop", "value": 1e-3}, "stage 2 has no loop"),
+    ("long_channel", {"stage": 2, "kind": "pair", "value": "pwl(0 0 100n 0 101n 0.001)"}, "expected a number"),
+    ("long_channel", {"stage": 1, "kind": "beta", "value": "pwl(0 0 100n 0 101n 0.01)"}, "expected a number"),
+    ("long_channel", {"stage": 1, "kind": "pair", "value": "1m"}, "expected a number"),
+    ("long_channel", {"stage": 1, "kind": "pair", "value": "pwl(0 0 100n 0 101n 0.001"}, "expected a number"),
+    ("long_channel", {"stage": 1, "kind": "load", "value": math.nan}, "expected a number"),
+    ("long_channel", {"stage": 1, "kind": "pair", "value": None}, "expected a number"),
+    ("long_channel", {"stage": 1, "kind": "pair", "value": True}, "expected a number"),
+])
+def test_bad_plant_fails(name, plant, words):
+    candidate = preamp.read(study.SIZES)[name]
+    with pytest.raises(study.StudyError, match=words):
+        study.plant_in_bench(candidate, plant)
+
+
+def test_bench_decks_carry_the_plant():
+    runner = study.Study()
+    common = dict(cell="long_channel", corner="tt", header="", netlist="long_channel.spice", vdd=5.0, az="0 0",
+                  azb="0 5", initial=[], observe=("xdut.o3p", "xdut.o3n"), stop=10, step=0.5)
+    pin = runner.planted("long_channel", "tt", {"stage": 1, "kind": "pair", "value": 1e-3})
+    deck = runner.environment.get_template("study/cycles.sp.j2").render(
+        plant=pin, reset="0 0", common_mode="0 0", half_input="0 0", static=1, strobes=[2], cycles_from=1, **common)
+    assert "vplant inp_gate inp 0.001\n" in deck and "xdut inp_gate inn " in deck and "alter" not in deck
+    inside = runner.planted("long_channel", "tt", {"stage": 2, "kind": "pair", "value": 1e-3})
+    deck = runner.environment.get_template("study/cycles.sp.j2").render(
+        plant=inside, reset="0 0", common_mode="0 0", half_input="0 0", static=1, strobes=[2], cycles_from=1, **common)
+    assert "vplant" not in deck and "xdut inp inn " in deck
+    control = deck[deck.index(".control"):]
+    assert control.index("alter @m.xdut.x2.xma.msky130_fd_pr__pfet_g5v0d10v5[delvto] = kit1 - (0.001) / gate_ratio1") \
+        < control.index("\nrun\n")
 
 
 def test_nominal_sizes_match_the_kit():

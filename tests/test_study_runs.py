@@ -37,6 +37,41 @@ def test_planted_offset_reads_back(open_loop, case, expected):
     assert read == pytest.approx(expected, rel=0.01)
 
 
+class DirectPlant(study.Study):
+    """A study whose runs also take the bench's side of a plant as it is."""
+
+    def planted(self, name, corner_name, plant):
+        if plant is not None and "alters" in plant:
+            return plant
+        return super().planted(name, corner_name, plant)
+
+
+@pytest.fixture(scope="module")
+def threshold(tmp_path_factory):
+    """Stage 1 alone without a window, with 1 mV put at a stage-1 gate as the source at the pin,
+    as the benches' threshold shift for a gate inside the netlist, and as a bare threshold shift."""
+    single = DirectPlant(CASES / "preamp_stage1.toml", build=tmp_path_factory.mktemp("threshold"))
+    device = f"m.xdut.x1.xma.{study.KIT_PFET}"
+    plants = {"base": None, "source": {"stage": 1, "kind": "pair", "value": 1e-3},
+              "gate": {"series": None, "gate": "inp", "alters": [(device, "delvto", "gate", "0.001")]},
+              "bare": {"series": None, "gate": "inp", "alters": [(device, "delvto", "-", "0.001")]}}
+    jobs = [(single.settle, ("long_channel", "tt"), {"case": f"open_{case}", "windows": 0, "plant": plant})
+            for case, plant in plants.items()]
+    runs = dict(zip(plants, ngspice.run_all(jobs, 3)))
+    return {case: runs[case]["vos_low"] - runs["base"]["vos_low"] for case in plants}
+
+
+def test_threshold_plant_acts_as_a_gate_source(threshold):
+    print(f"read back per mV: source {threshold['source'] * 1e3:.5f}, threshold shift "
+          f"{threshold['gate'] * 1e3:.5f}, bare shift {threshold['bare'] * 1e3:.5f}")
+    assert threshold["gate"] == pytest.approx(threshold["source"], rel=1e-3)
+
+
+def test_bare_threshold_shift_is_not_a_gate_source(threshold):
+    # the kit's mobility reads the threshold, which is why the benches scale the shift
+    assert abs(threshold["bare"] / threshold["source"] - 1) > 0.01
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss_hot"])
 def test_held_noise_of_one_storage_capacitor_is_kt_over_c(runner, corner, tmp_path):
     stage = runner.candidates["long_channel"]["stages"][0]

@@ -15,8 +15,8 @@ XNV vb vb vss vss sky130_fd_pr__nfet_g5v0d10v5 L={{ bias.lv }} W={{ bias.wv }}
 
 * start-up: ten times the current into ten times the diode, so vb can precharge
 * every storage node without moving
-XPI vbi pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l }} W={{ unit.w }} m=9
+XPI vbi pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l }} W={{ unit.w }} mult=9 m=9
 XSI vb init vbi vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
-XNI vni vni vss vss sky130_fd_pr__nfet_g5v0d10v5 L={{ bias.lv }} W={{ bias.wv }} m=9
+XNI vni vni vss vss sky130_fd_pr__nfet_g5v0d10v5 L={{ bias.lv }} W={{ bias.wv }} mult=9 m=9
 XSN vb init vni vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=2
 .ends {{ cell }}_bias

@@ -2,7 +2,6 @@
 {#- local offset loop of one stage: storage capacitors on the auxiliary gates and
     a loop amplifier that is zeroed in the current domain while az is low -#}
 {% set o = stage.loop %}
-{% set planted = plant and plant.stage == k and plant.kind == "loop" %}
 * {{ cell }}_loop{{ k }}
 .subckt {{ cell }}_loop{{ k }} outp outn gap gan g4 g4n pbias pcas vb az azb init vdd vss
 
@@ -21,10 +20,7 @@ XCSN gan vss sky130_fd_pr__cap_mim_m3_1 W={{ "%.2f" % stage.cst_side }} L={{ "%.
 * loop amplifier
 XOT otc pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l }} W={{ "%g" % (unit.w * o.tail_share) }}
 XOTC os pcas otc vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l / 2 }} W={{ "%g" % (unit.w * o.tail_share) }}
-XO1 d1 {{ "np_planted" if planted else "np" }} os os sky130_fd_pr__pfet_g5v0d10v5 L={{ o.l }} W={{ o.w }}
-{% if planted %}
-VPLANT np_planted np {{ plant.value }}
-{% endif %}
+XO1 d1 np os os sky130_fd_pr__pfet_g5v0d10v5 L={{ o.l }} W={{ o.w }}
 XO2 oo nm os os sky130_fd_pr__pfet_g5v0d10v5 L={{ o.l }} W={{ o.w }}
 XN1 d1 d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L={{ o.ln }} W={{ o.wn }}
 XN2 oo d1 vss vss sky130_fd_pr__nfet_g5v0d10v5 L={{ o.ln }} W={{ o.wn }}

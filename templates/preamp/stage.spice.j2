@@ -1,27 +1,23 @@
 {#- one gain stage: PMOS pair, poly loads to vss, MiM loads, reset switch,
     and for a stored correction an auxiliary pair whose gates are gap and gan -#}
 {% set s = stage %}
-{% set planted = plant and plant.stage == k %}
 * {{ cell }}_stage{{ k }}
 .subckt {{ cell }}_stage{{ k }} inp inn outp outn {% if s.aux %}gap gan {% endif %}pbias pcas rst vdd vss
 {% if s.tail_cascode %}
-XMT tc pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l }} W={{ unit.w }} m={{ s.tail_units }}
-XMTC cs pcas tc vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l / 2 }} W={{ unit.w }} m={{ s.tail_units }}
+XMT tc pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l }} W={{ unit.w }} mult={{ s.tail_units }} m={{ s.tail_units }}
+XMTC cs pcas tc vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l / 2 }} W={{ unit.w }} mult={{ s.tail_units }} m={{ s.tail_units }}
 {% else %}
-XMT cs pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l }} W={{ unit.w }} m={{ s.tail_units }}
+XMT cs pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l }} W={{ unit.w }} mult={{ s.tail_units }} m={{ s.tail_units }}
 {% endif %}
 
 
 * input pair, body on the common source
-XMA outn {{ "inp_planted" if planted and plant.kind == "pair" else "inp" }} cs {{ s.body }} sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ "%g" % (s.w / s.units * (1 + plant.value)) if planted and plant.kind == "beta" else "%g" % (s.w / s.units) }} m={{ s.units }}
-{% if planted and plant.kind == "pair" %}
-VPLANT inp_planted inp {{ plant.value }}
-{% endif %}
-XMB outp inn cs {{ s.body }} sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ "%g" % (s.w / s.units) }} m={{ s.units }}
+XMA outn inp cs {{ s.body }} sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ "%g" % (s.w / s.units) }} mult={{ s.units }} m={{ s.units }}
+XMB outp inn cs {{ s.body }} sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ "%g" % (s.w / s.units) }} mult={{ s.units }} m={{ s.units }}
 
 * loads
 XRLP outp vss vss sky130_fd_pr__res_xhigh_po_5p73 L={{ "%.3f" % (s.load_l * load_scale) }}
-XRLN outn vss vss sky130_fd_pr__res_xhigh_po_5p73 L={{ "%.3f" % (s.load_l * load_scale * (1 + plant.value) if planted and plant.kind == "load" else s.load_l * load_scale) }}
+XRLN outn vss vss sky130_fd_pr__res_xhigh_po_5p73 L={{ "%.3f" % (s.load_l * load_scale) }}
 XCLP outp vss sky130_fd_pr__cap_mim_m3_1 W={{ "%.2f" % s.cl_side }} L={{ "%.2f" % s.cl_side }}
 XCLN outn vss sky130_fd_pr__cap_mim_m3_1 W={{ "%.2f" % s.cl_side }} L={{ "%.2f" % s.cl_side }}
 

@@ -1,4 +1,5 @@
 * {{ cell }}: bit cycles with the per-cycle reset after the window, {{ corner }}
+{% import "study/plant.j2" as planted %}
 {{ header }}
 .include {{ netlist }}
 
@@ -15,7 +16,8 @@ vinit init 0 {{ init | default(0) }}
 vcm cm 0 pwl({{ common_mode }})
 vip inp cm pwl({{ half_input }})
 vin cm inn pwl({{ half_input }})
-xdut inp inn outp outn ibias az azb rst init vdd 0 {{ cell }}
+{{ planted.source(plant) -}}
+xdut {{ plant.gate }} inn outp outn ibias az azb rst init vdd 0 {{ cell }}
 .ic {% for node, level in initial %}v(xdut.{{ node }})={{ "%.6g" % level }} {% endfor %}
 
 
@@ -24,6 +26,7 @@ xdut inp inn outp outn ibias az azb rst init vdd 0 {{ cell }}
 
 .control
 set num_threads=1
+{{ planted.alters(plant) -}}
 run
 let od = v({{ observe[0] }}) - v({{ observe[1] }})
 meas tran m_static find od at={{ static }}n

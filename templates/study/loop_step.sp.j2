@@ -1,4 +1,5 @@
 * {{ cell }}: stage-1 loop answering a 1 mV offset step in the window, {{ corner }}
+{% import "study/plant.j2" as planted %}
 {{ header }}
 .include {{ netlist }}
 
@@ -12,7 +13,8 @@ vrst rst 0 0
 vinit init 0 0
 vip inp 0 0
 vin inn 0 0
-xdut inp inn outp outn ibias az azb rst init vdd 0 {{ cell }}
+{{ planted.source(plant) -}}
+xdut {{ plant.gate }} inn outp outn ibias az azb rst init vdd 0 {{ cell }}
 .ic {% for node, level in initial %}v(xdut.{{ node }})={{ "%.6g" % level }} {% endfor %}
 
 
@@ -22,6 +24,7 @@ xdut inp inn outp outn ibias az azb rst init vdd 0 {{ cell }}
 
 .control
 set num_threads=1
+{{ planted.alters(plant) -}}
 run
 let od = v(xdut.o1p) - v(xdut.o1n)
 meas tran m_before find od at={{ step - 1 }}n

@@ -7,7 +7,7 @@ vd d 0 dc 0
 vb b 0 dc 0
 hsense sense 0 vd 1
 
-{% for length in lengths %}
+{% for width, length in sizes %}
 x{{ loop.index }} d g 0 b {{ device }} w={{ width }} l={{ length }}
 {% endfor %}
 
@@ -20,15 +20,19 @@ set wr_vecnames
 foreach celsius {{ temps | join(" ") }}
   option temp = $celsius
 
-* dc sweeps of vgs
+* dc sweeps of vgs, fine up to the knee of strong inversion, then coarse. wrdata writes
+* every vector of the plot: naming the saved ones costs ngspice a lookup each, and
+* takes longer than the sweeps themselves.
   foreach vds {{ vds | join(" ") }}
     alter vd dc = {{ sign }}$vds
     foreach vsb {{ vsb | join(" ") }}
       alter vb dc = {{ body_sign }}$vsb
-      dc vg 0 {{ sign }}{{ vgs_stop }} {{ sign }}{{ vgs_step }}
-      wrdata sweep_{$celsius}_{$vds}_{$vsb}.txt{% for name in vectors %} {{ name }}{% endfor %}
+{% for start, stop, step in vgs_sweeps %}
+      dc vg {{ sign }}{{ start }} {{ sign }}{{ stop }} {{ sign }}{{ step }}
+      wrdata sweep_{$celsius}_{$vds}_{$vsb}_{{ loop.index }}.txt all
 
       destroy all
+{% endfor %}
     end
   end
 
@@ -41,10 +45,10 @@ foreach celsius {{ temps | join(" ") }}
       foreach vgs {{ noise_vgs | join(" ") }}
         alter vg dc = {{ sign }}$vgs
         noise v(sense) vg lin 1 {{ noise_hz }} {{ noise_hz }} 1
-{% for length in lengths %}
+{% for size in sizes %}
         let n{{ loop.index }} = onoise.m.x{{ loop.index }}.m{{ device }}.id
 {% endfor %}
-        echo noise $celsius $vds $vsb $vgs{% for length in lengths %} $&n{{ loop.index }}{% endfor %}
+        echo noise $celsius $vds $vsb $vgs{% for size in sizes %} $&n{{ loop.index }}{% endfor %}
 
         destroy all
       end

@@ -17,7 +17,9 @@ are provisional and were chosen by hand. The pre-amplifier's arrangement was cho
 by a study of three candidates at all six corners (doc/preamp_study.md, run by
 `make study`), whose chosen netlist templates are in templates/preamp with the
 study's provisional sizes in spec/preamp_study.toml. `arnos tables` writes
-the gm/ID tables and mismatch coefficients of the 5 V devices (doc/tables.md). The sizer,
+the gm/ID tables of the 5 V devices at the layout's finger widths and their mismatch
+coefficients (doc/tables.md), and `arnos tables --check N` compares N random lookups with
+direct operating points. The sizer,
 the benches and the rest of the comparator are not built yet, and signoff/pending lists
 every open item.
 

@@ -75,6 +75,14 @@ resistor and capacitor files. ngspice drops the temperature coefficients of the 
 xhigh_po body, so every xhigh_po length is scaled by the card's tc1 and tc2 at the corner's
 temperature (0.78 at 125 C and 1.17 at -40 C for the nominal sheet).
 
+The netlists carry no planted mismatch. A bench puts a planted offset at a stage-1 gate as a
+source of its own at the inp pin, which drives that gate alone, and widens a stage-1 device or
+lengthens a load by 1 % through the m of the device or of the load's body, set with ngspice's
+alter before the run. At a gate further down the chain it shifts the threshold (delvto) by the
+amount that moves the device's current as much as the same voltage in series with the gate,
+found at the start of each run, since a bare shift moves it 2 to 3 % more through the kit's
+mobility.
+
 The benches read the output of stage 3, not of stage 4. With four stages the DC gain
 reaches 16,000 at ss_cold, where a 50 uV offset already drives the last stage out of its
 linear range. A stage-4 offset refers to the input divided by the gain of the first three
@@ -181,5 +189,6 @@ tests/test_study_runs.py runs these at tt in every CI:
 | held noise | the 4 pF stage-1 storage capacitor through 20 kOhm against kT/C, at tt and ss_hot | within 5 % (the run prints both) |
 | loop time constant | stage-1 loop answering a 1 mV step, against Cst / (gm of the loop amplifier x gm of the auxiliary pair x R) from the same run's operating point | within 30 % |
 | offset read-back | 1 mV and -1 mV planted in series with a stage-1 gate of stage 1 alone, without a window | within 1 % |
+| threshold shift | 1 mV planted at a stage-1 gate as the benches' threshold shift, against the same source in series, stage 1 alone | within 0.1 % |
 | reset residual | single_loop with 1 mV in series with a stage-2 gate, against Vos2 (x^2/2) e^-x / (A1 (1 - e^-x (1 + x + x^2/2))) of case R11, with x and A1 from the same run's gains | a listed miss: the run made here gives 30 uV per mV against 50 uV per mV from the closed form. After the reset, stage 1 returns to its held level faster than its small-signal pole, so the closed form overstates the residual by about 1.65 |
 | resistor temperature coefficient | a lone 5 kOhm xhigh_po at -40, 27 and 125 C in ngspice | within 1 % of each other, which is why the study scales the loads (case P4) |
