@@ -5,7 +5,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := comparator16_latch comparator16_input_pair
 SIZES := spec/comparator16_cells.toml
 
-.PHONY: all netlist layout tables test signoff study clean
+.PHONY: all netlist layout tables test signoff study recovery clean
 .SECONDARY:
 
 all: netlist layout tables
@@ -34,6 +34,10 @@ test:
 # every candidate at every corner, about 20 minutes on 8 cores; not part of CI
 study:
 	arnos study --table doc/preamp_study_figures.md
+
+# the first cycles of a conversion at every corner, about an hour on 8 cores; not part of CI
+recovery: tables
+	arnos recovery --table doc/preamp_recovery_figures.md
 
 signoff: all
 	signoff run signoff/comparator16.toml

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pandas
 
-from . import cells, gmid, kit, ngspice, pelgrom, study
+from . import cells, gmid, kit, ngspice, pelgrom, recovery, study
 
 
 def main(argv=None):
@@ -29,7 +29,42 @@ def main(argv=None):
     run_study.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs")
     run_study.add_argument("--build", default="build")
     run_study.add_argument("--table", default=None, help="also write the markdown table here")
+    run_recovery = commands.add_parser("recovery", help="decisions in the first cycles of a conversion")
+    run_recovery.add_argument("--sizes", default=str(study.SIZES))
+    run_recovery.add_argument("--candidate", default="long_channel")
+    run_recovery.add_argument("--corner", action="append", help="only this corner (repeatable)")
+    run_recovery.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs")
+    run_recovery.add_argument("--build", default="build")
+    run_recovery.add_argument("--table", default=None, help="also write the markdown table here")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "recovery":
+        try:
+            runner = study.Study(arguments.sizes, build=arguments.build)
+            table = pelgrom.load_coefficients(Path(arguments.build) / "gmid" / "pelgrom.csv")
+            # mV um to V um
+            coefficient = table[pelgrom.DEVICES["pfet"]["cell"]]["vth"] * 1e-3
+            first = recovery.FirstCycles(runner, arguments.candidate)
+            sigma = recovery.pair_sigma(runner.candidates[arguments.candidate], coefficient)
+            corners = arguments.corner or list(runner.corners)
+            rows = first.evaluate(corners, sigma, arguments.jobs)
+            timed = ngspice.run_all([(recovery.strobe_rows, (runner, arguments.candidate, corner), {})
+                                     for corner in corners], arguments.jobs)
+        except (cells.SizeError, kit.KitError, pelgrom.PelgromError, study.StudyError,
+                ngspice.SimulationError) as error:
+            print(f"arnos: {error}", file=sys.stderr)
+            return 1
+        csv = Path(arguments.build) / "study" / "recovery.csv"
+        pandas.DataFrame(rows).to_csv(csv, index=False)
+        print(csv)
+        strobe_csv = Path(arguments.build) / "study" / "strobe.csv"
+        pandas.DataFrame([row for rows_of_corner, _ in timed for row in rows_of_corner]).to_csv(strobe_csv, index=False)
+        print(strobe_csv)
+        residuals = {corner: found for corner, (_, found) in zip(corners, timed)}
+        if arguments.table:
+            Path(arguments.table).write_text(recovery.markdown(rows, sigma, timed, residuals) + "\n")
+            print(arguments.table)
+        return 0
 
     if arguments.command == "tables" and arguments.check:
         try:

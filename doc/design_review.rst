@@ -519,11 +519,13 @@ study's figures come from (P5).
        the study's development and did not restore the next decision at tt. Deriving the
        auxiliary current from the stage-1 tail would remove the offset term but not the
        lost signal.
-     - Cycle bench: the decision after the full-scale one, with mismatch, at every corner;
-       the stage-1 common-source error at the fall of rst. Later the recovery study of the
-       first cycles of a conversion and the recovery row of the offset Monte Carlo (R19,
-       R27).
-     - open; listed with comparator16:spec:recovery and comparator16:spec:decision_time
+     - The recovery study of the first cycles of a conversion (`arnos recovery`, the section
+       on the first cycles in doc/preamp_study.md): with the reference's switching and the
+       99 % raw stage-1 offset planted, the second decision trips within 1682 uV at every
+       corner, and the lone VREF/2 step is reported with no gain at the next strobe. Later
+       the recovery row of the offset Monte Carlo and the cycle bench.
+     - study done, no restore needed; the rows stay open with comparator16:spec:recovery
+       and comparator16:spec:decision_time until their benches exist
    * - P2
      - With the study's noise figures, a quarter Cst doubles the held noise to at most
        55.3 uV with the latch term (ff_hot), under the 60 uV row, so the fault
@@ -608,9 +610,11 @@ not rerun here.
        every step. Smaller steps (VREF/4 to VREF/32) left at most 61 uV. Case R27 later
        made the lone VREF/2 step a reported figure, not a requirement.
      - The recovery study of the first cycles of a conversion at six corners, with planted
-       offsets of both signs. Later the recovery row of the offset Monte Carlo and the
-       cycle bench.
-     - open; listed with comparator16:spec:recovery and comparator16:spec:decision_time
+       offsets of both signs (`arnos recovery`): the lone step leaves a gain share of 0.00 at
+       every corner and fails its gain check, as found here. Later the recovery row of the
+       offset Monte Carlo and the cycle bench.
+     - study done; the lone step is reported, not required (R27); rows open with
+       comparator16:spec:recovery and comparator16:spec:decision_time
    * - R20
      - The study's start-up (5.85 us from discharged storage and a window) takes 19 s at
        ss_hot for the pre-amplifier alone, and a whole offset sample 20.6 s to 22.6 s,
@@ -696,13 +700,20 @@ not rerun here.
        ff_cold is -19 uV. A decision at -76 uV then keeps only 1.5 to 3.8 uV of margin at
        ff_cold, and 5 uV more from recovery turns it.
      - medium
-     - The sizer predicts the offset at the strobe as well as the static one, and the
-       cause at ff_cold is to be found. The decision-time bench finds the trip point first
-       and takes its 76 uV of overdrive beyond it, which is the field's definition. The
-       offset row keeps measuring through real bit cycles.
-     - The cycle bench's trip point against the sizer at six corners, and the offset Monte
-       Carlo.
-     - open; listed with comparator16:spec:decision_time
+     - The sizer predicts the offset at the strobe as well as the static one. The cause was
+       found with the strobe-time runs of `arnos recovery`: each loop nulls its stage only to
+       within the zeroed loop amplifier's residual, and at ff_cold stage 1 leaves +54.6 uV
+       and stage 2 -65.8 uV at the input, which nearly cancel in the static -19.0 uV. Stage
+       2's share reaches the stage-3 output through two poles, the signal through three, so
+       25 ns after the reset the decision trips at -30.1 uV, and 10 ns after it at
+       -74.5 uV, the reviewer's figure. It stays within the 35 uV systematic allowance of
+       R22 at every corner, so the design is not changed. The decision-time bench finds the
+       trip point first and takes its 76 uV of overdrive beyond it. The offset row keeps
+       measuring through real bit cycles.
+     - The strobe-time table of doc/preamp_recovery_figures.md at six corners. Later the
+       cycle bench's trip point against the sizer, and the offset Monte Carlo.
+     - cause found, no fault of the design; open for the sizer and the benches with
+       comparator16:spec:decision_time
    * - R27
      - The switching of the 16-bit reference (Section II-B) never moves inp alone by
        VREF/2. After a full-scale first decision the P side falls by VREF/2 or stays, the
@@ -720,9 +731,11 @@ not rerun here.
        that the redundancy leaves to the comparator. The fine cycles must show under 5 uV
        of recovery error. A restore is allowed where these figures need it. The lone
        VREF/2 step of R19 is reported but not required.
-     - The recovery study at six corners with planted offsets, the recovery row of the
-       offset Monte Carlo, and the fine decisions of the cycle bench.
-     - open; listed with comparator16:spec:recovery
+     - The recovery study at six corners with planted offsets (`arnos recovery`): gain
+       shares of 0.43 to 0.80 at decision 2, 0.89 to 0.95 at decision 3 and 0.97 or more
+       from decision 4, and every +-76 uV decision right without a plant. Later the
+       recovery row of the offset Monte Carlo and the fine decisions of the cycle bench.
+     - study done, no restore needed; open with comparator16:spec:recovery
 
 The Monte Carlo of case R25 (20 samples at tt with the kit's mismatch, the whole start-up
 and four windows) put the residual offset at -11.1 uV mean, with the worst sample
@@ -783,9 +796,11 @@ column are the reviewer's and are not rerun here.
      - The plan quotes 0.26 to 1.12 mV per mV. The sizer holds the stage-1 threshold sigma
        under 2.5 mV / (3.93 x the worst sensitivity), about 0.55 mV, and the study's pair
        (0.35 mV) gives 1.6 mV.
-     - A sizer test against a planted run at ff_cold with a negative first decision. Later
-       the recovery row of the offset Monte Carlo.
-     - open; listed with comparator16:spec:recovery
+     - The recovery study measures 1.12 mV per mV at ff_cold after a negative first
+       decision, and -1682 uV with 1.39 mV planted (3.93 x 0.353 mV); tests/test_recovery_runs.py
+       holds the shift against 1 mV x (1/share - 1) within 35 %. Later a sizer test against
+       the same run, and the recovery row of the offset Monte Carlo.
+     - measured within the row; open with comparator16:spec:recovery and the sizer
    * - R30
      - At ss_hot without mismatch, decision 7 comes right after the N side returns to 0 V,
        a differential step of 35 mV at 4.5 V. Its trip point is -20.5 uV or -1.2 uV after
@@ -796,16 +811,18 @@ column are the reviewer's and are not rerun here.
        decisions 1 to 7. The fine-cycle bound therefore starts at decision 8, after
        differential steps of at most 40 mV, and the cycle bench prints it for both sign
        paths at six corners.
-     - The cycle bench (rec_fine_uv).
-     - open; listed with comparator16:spec:decision_time
+     - The recovery study: decision 7 shows up to 10.8 uV at ss_hot and decision 8 at most
+       4.8 uV, with and without 1 mV at stage 1. Later the cycle bench (rec_fine_uv).
+     - measured; open with comparator16:spec:decision_time until the cycle bench exists
    * - R31
      - Under the reference's switching the second decision lies near zero only when inp
        starts at 3VREF/4 or VREF/4. After a full-scale first decision it sees VREF/4.
      - low
      - The recovery conversions start from 3VREF/4 and VREF/4. The full-scale first
        decision of R13 stays in the cycle bench.
-     - The stimulus of the offset bench's recovery conversions.
-     - open; listed with comparator16:spec:recovery
+     - tests/test_recovery.py, on the study's stimulus. Later the offset bench's recovery
+       conversions.
+     - fixed in the study; open with comparator16:spec:recovery
    * - R32
      - At ff_cold with a negative first decision and 2 mV planted, the linear estimate
        from +-delta gave 2.42 mV where bracketing gave 2.17 mV, because the stage-3 output
@@ -813,5 +830,7 @@ column are the reviewer's and are not rerun here.
      - low
      - A second conversion is run at the estimate whenever the stage-3 output there
        exceeds about 0.5 V.
-     - The unit tests of the recovery measurement.
-     - open; listed with comparator16:spec:recovery
+     - tests/test_recovery.py, on the recovery measurement of arnos/recovery.py, which the
+       study uses and the offset bench will: its second conversion takes the zero of the
+       line through the estimate and the nearer of the two first points.
+     - fixed in the measurement; open with comparator16:spec:recovery

@@ -41,7 +41,9 @@ The tests:
 `make test` runs `python3 -m pytest -q tests`. Its extracted-netlist tests call
 `signoff extract` on the layouts that `make all` draws. `make study` reruns the
 pre-amplifier study (about 20 minutes on 8 cores) and rewrites
-doc/preamp_study_figures.md; CI does not run it.
+doc/preamp_study_figures.md; `make recovery` runs the decisions of the first cycles of a
+conversion (about an hour on 8 cores) and rewrites doc/preamp_recovery_figures.md. CI runs
+neither.
 
 ## Sign-off
 
