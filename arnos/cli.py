@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pandas
 
-from . import cells, gmid, kit, ngspice, pelgrom, recovery, study
+from . import cells, enob, gmid, kit, ngspice, pelgrom, recovery, study
 
 
 def main(argv=None):
@@ -36,7 +36,22 @@ def main(argv=None):
     run_recovery.add_argument("--jobs", type=int, default=None, help="parallel ngspice runs")
     run_recovery.add_argument("--build", default="build")
     run_recovery.add_argument("--table", default=None, help="also write the markdown table here")
+    commands.add_parser("enob", help="the reference's SNDR figures as ENOB against its quoted ENOB")
     arguments = parser.parse_args(argv)
+
+    if arguments.command == "enob":
+        try:
+            rows = enob.compare()
+        except enob.EnobError as error:
+            print(f"arnos: {error}", file=sys.stderr)
+            return 1
+        for row in rows:
+            text = f"{row['case']}: SNDR {row['sndr_db']:g} dB is {row['enob_bits']:.2f} bits"
+            if "quoted_enob_bits" in row:
+                text += (f", quoted {row['quoted_enob_bits']:.1f} bits: "
+                         f"{'agrees' if row['agrees'] else 'does not agree'}")
+            print(text)
+        return 0 if all(row.get("agrees", True) for row in rows) else 1
 
     if arguments.command == "recovery":
         try:
