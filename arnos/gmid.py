@@ -588,7 +588,13 @@ class Table:
             return result
         grid_vgs = self.grid[1]
         inside = (vgs >= grid_vgs[0] - 1e-9) & (vgs <= grid_vgs[-1] + 1e-9)
-        result = np.where(inside, self._resampled(name, l, vds, vsb)(np.where(inside, vgs, grid_vgs[0])), np.nan)
+        gates = np.where(inside, vgs, grid_vgs[0])
+        if (name, l, vds, vsb) in self._curves or vgs.size > 64:
+            values = self._resampled(name, l, vds, vsb)(gates)
+        else:
+            # a few gate voltages at a new bias: direct, without building the whole curve
+            values = self._interpolate(name, l, gates, vds, vsb)
+        result = np.where(inside, values, np.nan)
         if strict and np.isnan(result).any():
             raise TableError(f"{self.path.name}: {name} at l = {l:g} um, vds = {vds:g} V, vsb = {vsb:g} V "
                              f"needs gate voltages beyond the table")
@@ -808,6 +814,27 @@ class Tables:
                 return self.value("gm_id", device, process, temp, w, l, gate, vds, vsb) - gm_id
             found = float(brentq(miss, strong_vgs[index - 1], strong_vgs[index], xtol=1e-7))
         return {"vgs": found, "id": self.value("id", device, process, temp, w, l, found, vds, vsb)}
+
+    def at_current(self, density, device, process, temp, w, l, vds, vsb=0.0):
+        """vgs where the drain current per um of width is density (A/um), and gm/ID there."""
+        if isinstance(density, bool) or not isinstance(density, (int, float)) or not density > 0:
+            raise TableError(f"drain current {density!r} A/um is not a positive number")
+        gates = vgs_grid()
+        current = self.value("id", device, process, temp, w, l, gates, vds, vsb, strict=False)
+        keep = np.isfinite(current)
+        gates, current = gates[keep], current[keep]
+        where = f"{device} at {process}, {temp:g} C, W = {w:g} um, l = {l:g} um, vds = {vds:g} V, vsb = {vsb:g} V"
+        if not (current[0] <= density <= current[-1]) or density < CURRENT_FLOOR:
+            raise TableError(f"{density:g} A/um is outside {max(current[0], CURRENT_FLOOR):.3g} to "
+                             f"{current[-1]:.3g} A/um of {where}")
+        index = int(np.searchsorted(current, density))
+        if index == 0:
+            found = float(gates[0])
+        else:
+            def miss(gate):
+                return math.log(self.value("id", device, process, temp, w, l, gate, vds, vsb) / density)
+            found = float(brentq(miss, gates[index - 1], gates[index], xtol=1e-7))
+        return {"vgs": found, "gm_id": self.value("gm_id", device, process, temp, w, l, found, vds, vsb)}
 
     def sheet_resistance(self, temp, res="nom"):
         """xhigh_po body sheet resistance (ohm/sq) at temp, from its card at the table temperatures."""

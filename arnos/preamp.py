@@ -18,7 +18,7 @@ MIM_GROW_UM = 0.15
 UNIT_CURRENT = 10e-6
 
 STAGE_KEYS = {"w", "l", "units", "tail_units", "tail_cascode", "body", "load_ohm", "cl_f", "reset_w",
-              "aux", "aux_w", "aux_units", "cst_f", "loop"}
+              "aux", "aux_w", "aux_units", "cst_f", "loop", "finger"}
 LOOP_KEYS = {"w", "l", "wn", "ln", "tail_share", "zero_share", "zero_w", "c4_f"}
 
 
@@ -57,6 +57,13 @@ def _stage(table, where, scheme, first):
     if isinstance(pair_units, bool) or not isinstance(pair_units, int) or pair_units < 1:
         raise SizeError(f"{where}.units: expected a whole number of pair units, got {pair_units!r}")
     stage["units"] = pair_units
+    if "finger" in table:
+        # the pair and the auxiliary pair drawn as fingers of this width, each an instance of m = mult
+        stage["finger"] = _number(table, "finger", where, 0.42)
+        for key in ("w", "aux_w") if table.get("aux") else ("w",):
+            count = _number(table, key, where) / stage["finger"]
+            if abs(count - round(count)) > 1e-9:
+                raise SizeError(f"{where}.{key} is not a whole number of {stage['finger']:g} um fingers")
     stage["body"] = {"source": "cs", "supply": "vdd"}.get(table.get("body", "source"))
     if stage["body"] is None:
         raise SizeError(f"{where}.body: expected 'source' or 'supply'")

@@ -834,3 +834,47 @@ column are the reviewer's and are not rerun here.
        study uses and the offset bench will: its second conversion takes the zero of the
        line through the estimate and the nearer of the two first points.
      - fixed in the measurement; open with comparator16:spec:recovery
+
+Findings of the sizer's groundwork
+----------------------------------
+
+The stage model that the sizer will use was checked against transistor-level runs of the
+chosen pre-amplifier. Two findings came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 20 12
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - status
+   * - G1
+     - The study's netlists draw each pair as single wide devices (W = 200 um and the like,
+       or four 300 um units for stage 1), in the kit's widest bin, while the gm/ID tables
+       and the layout use fingers of 5 um. At ff and 125 C a pfet of L = 1 um carries 23 %
+       less current per um at W = 200 um than at W = 5 um, and at tt and 27 C 36 % less,
+       with gm/ID 6 % higher. The study's figures are therefore those of devices that the
+       layout will not draw.
+     - medium
+     - The sizes file can give a stage's finger width (finger = 5), and the templates then
+       draw the pair and the auxiliary pair as instances of that width with m = mult = the
+       number of fingers. The sizer's netlists will draw fingers throughout, and its sized
+       pre-amplifier is run through the study's benches again.
+     - tests/test_study.py (the finger rendering); tests/test_design_runs.py, which runs the
+       fingered netlist.
+     - open until the sizer's netlists exist
+   * - G2
+     - With every pair drawn as 5 um fingers, the stage model's gains to the outputs of
+       stages 1, 2 and 3 agree with the runs within 2 % at tt and ss_cold, but at ff_hot
+       the gain to stage 3 is 102 by the model against 139 in the run made here. Stage 1
+       agrees there too; stage 2 carries about 30 % more current in the run than its tail
+       mirror gives the model (its output sits at 0.620 V against 0.481 V).
+     - medium
+     - Not found yet. The prediction rows allow 30 % and the sizer's own target is 15 %,
+       so the cause must be found before the sizer's predictions are trusted at the fast
+       corners.
+     - tests/test_design_runs.py, where ff_hot is a listed miss with its figures.
+     - open; listed with arnos:sizer:equations

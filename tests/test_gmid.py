@@ -438,3 +438,20 @@ def test_summary_names_the_largest_error_in_either_order():
         frame["misses"] = [" ".join(gmid.misses(row)) for row in ordered]
         summary = gmid.check_summary(frame)
         assert "id: largest 2.10 %" in summary and "0 of 2 points beyond a bound" in summary
+
+
+# gate voltage at a current
+
+@pytest.mark.parametrize("temp", [27.0, 85.0])
+@pytest.mark.parametrize("density", [3e-9, 2e-7, 5e-6])
+def test_vgs_at_a_current_lands_on_it(small, temp, density):
+    found = small.at_current(density, NFET, "tt", temp, 1.0, 1.0, 2.0, 0.0)
+    assert small.value("id", NFET, "tt", temp, 1.0, 1.0, found["vgs"], 2.0, 0.0) == pytest.approx(density, rel=1e-6)
+    assert formulas.current(temp, 1.0, 1.0, found["vgs"], 2.0, 0.0) == pytest.approx(density, rel=3e-3)
+    assert found["gm_id"] == pytest.approx(formulas.gm_over_id(temp, found["vgs"], 0.0), rel=3e-3)
+
+
+@pytest.mark.parametrize("density", [1e-12, 1.0, 0.0, -1e-6, True, "1e-6"])
+def test_a_current_outside_the_table_or_not_a_current_is_refused(small, density):
+    with pytest.raises(gmid.TableError):
+        small.at_current(density, NFET, "tt", 27.0, 1.0, 1.0, 2.0, 0.0)

@@ -263,3 +263,27 @@ def test_run_all_keeps_only_the_named_errors():
     assert isinstance(kept[0], ngspice.SimulationError) and kept[1] == 2
     with pytest.raises(ValueError):
         ngspice.run_all([(fail, (ValueError,), {})], workers=1, keep=ngspice.SimulationError)
+
+
+def test_pairs_drawn_as_fingers_when_the_sizes_say_so(tmp_path):
+    text = (study.SIZES).read_text()
+    start = text.index("[candidate.long_channel]")
+    fingered = text[:start] + text[start:].replace("\nl = 1\n", "\nl = 1\nfinger = 5\n", 1)
+    path = tmp_path / "sizes.toml"
+    path.write_text(fingered)
+    netlist = preamp.render(preamp.read(path)["long_channel"], "sizes.toml")
+    stage2 = netlist[netlist.index(".subckt long_channel_stage2"):netlist.index(".ends long_channel_stage2")]
+    assert "XMA outn inp cs cs sky130_fd_pr__pfet_g5v0d10v5 L=1.0 W=5 mult=40 m=40" in stage2
+    assert "XAA outp gap as as sky130_fd_pr__pfet_g5v0d10v5 L=1.0 W=5 mult=8 m=8" in stage2
+    # the other stages keep their single devices
+    stage3 = netlist[netlist.index(".subckt long_channel_stage3"):netlist.index(".ends long_channel_stage3")]
+    assert "W=100 mult=1 m=1" in stage3
+
+
+def test_a_width_that_is_not_whole_fingers_is_refused(tmp_path):
+    text = (study.SIZES).read_text()
+    start = text.index("[candidate.long_channel]")
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:start] + text[start:].replace("\nl = 1\n", "\nl = 1\nfinger = 3\n", 1))
+    with pytest.raises(SizeError, match="not a whole number of 3 um fingers"):
+        preamp.read(path)

@@ -12,8 +12,14 @@ XMT cs pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l }} W={{ unit.w }} 
 
 
 * input pair, body on the common source
+{% if s.finger is defined %}
+{% set count = (s.w / s.finger) | round | int %}
+XMA outn inp cs {{ s.body }} sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ "%g" % s.finger }} mult={{ count }} m={{ count }}
+XMB outp inn cs {{ s.body }} sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ "%g" % s.finger }} mult={{ count }} m={{ count }}
+{% else %}
 XMA outn inp cs {{ s.body }} sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ "%g" % (s.w / s.units) }} mult={{ s.units }} m={{ s.units }}
 XMB outp inn cs {{ s.body }} sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ "%g" % (s.w / s.units) }} mult={{ s.units }} m={{ s.units }}
+{% endif %}
 
 * loads
 XRLP outp vss vss sky130_fd_pr__res_xhigh_po_5p73 L={{ "%.3f" % (s.load_l * load_scale) }}
@@ -27,7 +33,13 @@ XSR outp rst outn vss sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W={{ s.reset_w }}
 
 * auxiliary pair: gap above gan pulls outp down
 XAT as pbias vdd vdd sky130_fd_pr__pfet_g5v0d10v5 L={{ unit.l }} W={{ "%g" % (unit.w * s.aux_units) }}
+{% if s.finger is defined %}
+{% set aux_count = (s.aux_w / s.finger) | round | int %}
+XAA outp gap as as sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ "%g" % s.finger }} mult={{ aux_count }} m={{ aux_count }}
+XAB outn gan as as sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ "%g" % s.finger }} mult={{ aux_count }} m={{ aux_count }}
+{% else %}
 XAA outp gap as as sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ s.aux_w }}
 XAB outn gan as as sky130_fd_pr__pfet_g5v0d10v5 L={{ s.l }} W={{ s.aux_w }}
+{% endif %}
 {% endif %}
 .ends {{ cell }}_stage{{ k }}

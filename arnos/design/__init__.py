@@ -1,0 +1,1 @@
+"""Design equations of the comparator, one module per topic."""

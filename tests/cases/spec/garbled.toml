@@ -1,0 +1,2 @@
+[converter
+bits = 16

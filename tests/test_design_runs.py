@@ -1,0 +1,81 @@
+"""The stage model of the sizer against transistor-level runs of the same netlist."""
+
+import pytest
+
+from arnos import gmid, kit, ngspice, preamp, recovery, spec, study
+from arnos.cells import ROOT
+from arnos.design import operating, stage
+
+SPEC = spec.load(ROOT / "spec" / "comparator16.toml")
+BUILD = ROOT / "build"
+WORKERS = 4
+# ff corners: the model's later stages carry the tail mirror's current, while in the runs made
+# here stage 2 carries about 30 % more (0.620 V at its output against 0.481 V by the model at
+# ff_hot), which is not understood yet
+LISTED_MISSES = {"ff_hot": "stage-3 gain 102 by the model against 139 in the run made here (-27 %)"}
+
+
+@pytest.fixture(scope="module")
+def tables():
+    if not (BUILD / "gmid" / gmid.file_name(gmid.PFET, "tt", 27.0, 5.0)).exists():
+        pytest.fail("no gm/ID tables under build/gmid: run make tables")
+    return gmid.Tables(BUILD)
+
+
+@pytest.fixture(scope="module")
+def fingered(tmp_path_factory):
+    """The study's long_channel candidate with every pair drawn as 5 um fingers, as the tables hold."""
+    folder = tmp_path_factory.mktemp("fingered")
+    text = study.SIZES.read_text()
+    start = text.index("[candidate.long_channel]")
+    body = text[start:].replace("\nl = 2\n", "\nl = 2\nfinger = 5\n", 1).replace("\nl = 1\n", "\nl = 1\nfinger = 5\n")
+    path = folder / "sizes.toml"
+    path.write_text(text[:start] + body)
+    return study.Study(sizes=path, build=folder)
+
+
+@pytest.mark.parametrize("corner", ["ff_hot", "ss_cold"])
+def test_load_resistance_against_the_kit_resistor(tmp_path, corner):
+    found = SPEC["corners"][corner]
+    nominal = 12000.0
+    length = preamp.load_length(nominal) * kit.xhigh_po_scale(found["temp"], found["res"])
+    deck = "\n".join([f"* xhigh_po load at {corner}", kit.header(found),
+                      f"xr a 0 0 sky130_fd_pr__res_xhigh_po_5p73 L={length:.3f}", "v1 a 0 1", ".control", "op",
+                      "let resistance = -1 / i(v1)", "print resistance", ".endc", ".end", ""])
+    simulated = ngspice.figures(ngspice.run(deck, tmp_path, "load"), ["resistance"])["resistance"]
+    model = operating.load_resistance(nominal, found)
+    print(f"{corner}: {model:.0f} ohm by the model, {simulated:.0f} ohm in ngspice")
+    assert model == pytest.approx(simulated, rel=0.015)
+
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+@pytest.fixture(scope="module")
+def simulated(fingered):
+    """Gain to the outputs of stages 1, 2 and 3 in the runs, from +-1 LSB after small steps."""
+    jobs = [(recovery.stage_outputs, (fingered, "long_channel", corner, side * recovery.LSB_16), {})
+            for corner in CORNERS for side in (1, -1)]
+    runs = iter(ngspice.run_all(jobs, WORKERS))
+    found = {}
+    for corner in CORNERS:
+        plus, minus = next(runs), next(runs)
+        found[corner] = [(plus[recovery.LATE][k] - minus[recovery.LATE][k]) / (2 * recovery.LSB_16)
+                         for k in (1, 2, 3)]
+    return found
+
+
+def cases():
+    return [pytest.param(corner, marks=[pytest.mark.xfail(reason=LISTED_MISSES[corner], strict=True)]
+                         if corner in LISTED_MISSES else []) for corner in CORNERS]
+
+
+@pytest.mark.parametrize("corner", cases())
+def test_stage_gains_against_the_runs(tables, fingered, simulated, corner):
+    simulated = simulated[corner]
+    chain = stage.chain(tables, fingered.candidates["long_channel"], SPEC["corners"][corner])
+    model = [stage.gain_to(chain, k) for k in (1, 2, 3)]
+    print(f"{corner}: gain to stages 1, 2, 3 by the model " + ", ".join(f"{value:.1f}" for value in model)
+          + "; in the runs " + ", ".join(f"{value:.1f}" for value in simulated))
+    for found, expected in zip(model, simulated):
+        assert found == pytest.approx(expected, rel=0.05)
