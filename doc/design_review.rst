@@ -871,10 +871,16 @@ chosen pre-amplifier. Two findings came out of it.
        stages 1, 2 and 3 agree with the runs within 2 % at tt and ss_cold, but at ff_hot
        the gain to stage 3 is 102 by the model against 139 in the run made here. Stage 1
        agrees there too; stage 2 carries about 30 % more current in the run than its tail
-       mirror gives the model (its output sits at 0.620 V against 0.481 V).
-     - medium
-     - Not found yet. The prediction rows allow 30 % and the sizer's own target is 15 %,
-       so the cause must be found before the sizer's predictions are trusted at the fast
-       corners.
+       mirror gives the model (its output sits at 0.620 V against 0.481 V). The cause is
+       the impact-ionisation current of the tail, whose drain sits about 4.2 V from its
+       source: a 10-unit tail at ff, 125 C, vsg 1.39 V and vsd 4.23 V reports a channel
+       current of 108.1 uA and a substrate current (isub) of 31.5 uA, and its drain passes
+       139.5 uA; at tt and 27 C isub is 4.5 nA. The tables hold the model's channel current,
+       as do the direct operating points that check them, so neither sees it.
+     - high
+     - To be done: the tables carry isub (or the drain's terminal current) beside id, the
+       stage model adds it to every tail and mirror, and the sizer limits the tails' drain
+       voltage (a cascode, as stage 1 has, or a lower supply share) where the fast hot
+       corner's extra current costs gain, supply current or output headroom.
      - tests/test_design_runs.py, where ff_hot is a listed miss with its figures.
      - open; listed with arnos:sizer:equations

@@ -9,9 +9,8 @@ from arnos.design import operating, stage
 SPEC = spec.load(ROOT / "spec" / "comparator16.toml")
 BUILD = ROOT / "build"
 WORKERS = 4
-# ff corners: the model's later stages carry the tail mirror's current, while in the runs made
-# here stage 2 carries about 30 % more (0.620 V at its output against 0.481 V by the model at
-# ff_hot), which is not understood yet
+# At ff_hot the tails' impact-ionisation current (31.5 uA on the stage-2 tail, beside 108 uA
+# in the channel) reaches the pairs, and the tables hold the channel current alone
 LISTED_MISSES = {"ff_hot": "stage-3 gain 102 by the model against 139 in the run made here (-27 %)"}
 
 
@@ -79,3 +78,22 @@ def test_stage_gains_against_the_runs(tables, fingered, simulated, corner):
           + "; in the runs " + ", ".join(f"{value:.1f}" for value in simulated))
     for found, expected in zip(model, simulated):
         assert found == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("corner, gate, share", [("ff_hot", 1.392, (0.2, 0.4)), ("tt", 1.392, (0.0, 1e-3))])
+def test_tail_drain_passes_its_impact_ionisation_current(tmp_path, corner, gate, share):
+    """Case G2: a 10-unit stage-2 tail (4/2 um units) at the stage's bias, vsd 4.23 V. The model's
+    id is the channel current; the drain passes isub beside it."""
+    found = SPEC["corners"][corner]
+    vdd = found["vdd"]
+    device = "m.xa.msky130_fd_pr__pfet_g5v0d10v5"
+    deck = "\n".join([f"* tail drain current at {corner}", kit.header(found), f"vs s 0 {vdd}",
+                      f"vd d 0 {vdd - 4.23:.3f}", f"vg g 0 {vdd - gate:.3f}",
+                      "xa d g s s sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 mult=10 m=10", ".control", "op",
+                      f"let channel = @{device}[id]", f"let impact = @{device}[isub]", "let drain = -i(vd)",
+                      "print channel impact drain", ".endc", ".end", ""])
+    figures = ngspice.figures(ngspice.run(deck, tmp_path, "tail"), ["channel", "impact", "drain"])
+    print(f"{corner}: channel {figures['channel'] * 1e6:.1f} uA, isub {figures['impact'] * 1e6:.4g} uA, "
+          f"drain {abs(figures['drain']) * 1e6:.1f} uA")
+    assert abs(figures["drain"]) == pytest.approx(figures["channel"] + figures["impact"], rel=1e-3)
+    assert share[0] <= figures["impact"] / figures["channel"] <= share[1]

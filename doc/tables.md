@@ -32,6 +32,11 @@ overlap capacitances, which ngspice's instance values leave out), vth, and the t
 noise factor gamma on a coarser grid. The pfet is swept at vsg, vsd and vbs, and its id and
 vth are stored as magnitudes.
 
+id is the model's channel current. The drain also passes the impact-ionisation current (the
+model's isub), which the tables leave out. It is negligible at tt, but at ff and 125 C a
+10-unit tail at 4.2 V source-drain passes 31.5 uA of it beside 108 uA in the channel, as
+tests/test_design_runs.py prints in the runs made here (design review case G2).
+
 ### Lookup
 
 `gmid.Tables` reads the tables back and interpolates in the form in which each quantity is
