@@ -1,9 +1,8 @@
 """ENOB of the 16-bit reference's measured SNDR figures against the ENOB it quotes."""
 
 import math
-import tomllib
-from pathlib import Path
 
+from . import spec
 from .cells import ROOT
 
 FIGURES = ROOT / "tests" / "fixtures" / "reference_measured.toml"
@@ -29,11 +28,9 @@ def quoted_tolerance(quoted):
 
 def read(path=FIGURES):
     try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise EnobError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise EnobError(f"{path}: not valid TOML ({error})") from None
+        data = spec.read_toml(path)
+    except spec.SpecError as error:
+        raise EnobError(str(error)) from None
     figures = data.get("figure")
     if not isinstance(figures, list) or not figures:
         raise EnobError(f"{path}: no [[figure]] entries")

@@ -2,10 +2,8 @@
 decision from its own gain, and the study of the chosen pre-amplifier at every corner."""
 
 import math
-import tomllib
-from pathlib import Path
 
-from . import ngspice, study
+from . import kit, ngspice, spec, study
 from .cells import ROOT
 
 LSB_16 = 5.0 / 65536
@@ -107,11 +105,9 @@ def worse(first, second):
 def recovery_limit(path=ROOT / "signoff" / "comparator16.limits.toml"):
     """The recovery row's bound (V) from the locked limits."""
     try:
-        data = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise RecoveryError(f"{path}: no limits file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise RecoveryError(f"{path}: not valid TOML ({error})") from None
+        data = spec.read_toml(path)
+    except spec.SpecError as error:
+        raise RecoveryError(str(error)) from None
     for row in data.get("spec", []):
         if row.get("name") == "recovery":
             if row.get("unit") != "uV":
@@ -178,7 +174,7 @@ class FirstCycles:
 
     def case_name(self, key):
         kind, cycle, sign, plant_name, side = key
-        text = {1: "p", -1: "m", 0: "e"}[side] if isinstance(side, int) else "e"
+        text = {1: "p", -1: "m"}.get(side, "e")
         return f"rec_{kind}{cycle}_{'pos' if sign else 'neg'}_{plant_name.replace('+', 'p').replace('-', 'm')}_{text}"
 
     def conversion(self, corner, key, inputs, plant):
@@ -203,7 +199,7 @@ class FirstCycles:
             for run in (base, step):
                 if isinstance(run, Exception):
                     raise RecoveryError(f"{corner}: the steady cycles failed: {run}")
-            steady[corner] = {"gain": (step["strobes"][-1] - base["strobes"][-1]) / study.STEP_INPUT,
+            steady[corner] = {"gain": study.strobe_gain({"cycles_base": base, "cycles_step": step}),
                               "idd": base["idd"]}
             settle = results[2 * len(corners) + index]
             settled[corner] = None if isinstance(settle, Exception) else settle["vos_low"]
@@ -320,22 +316,16 @@ def stage_outputs(runner, name, corner, residue, after=AFTER_NS, cycles=8):
     vdd = runner.corners[corner]["vdd"]
     az, azb, _, stop = study.phases(vdd, study.ZERO_NS, study.LONG_WINDOW_NS)
     first = stop + study.SETTLE_NS + 10
-    reset, common_mode, half = [(0, 0)], [(0, 0), (first, 0)], [(0, 0)]
-    for index, (level, differential) in enumerate(small_steps(cycles, residue)):
-        edge = first + index * study.CYCLE_NS
-        reset += [(edge, 0), (edge + study.EDGE_NS, vdd), (edge + study.RESET_NS, vdd),
-                  (edge + study.RESET_NS + study.EDGE_NS, 0)]
-        common_mode += [(edge + 0.5, common_mode[-1][1]), (edge + 0.5 + study.INPUT_EDGE_NS, level)]
-        half += [(edge + 0.5, half[-1][1]), (edge + 0.5 + study.INPUT_EDGE_NS, differential / 2)]
+    reset, _, common_mode, half = study.cycle_drives(vdd, stop, first, small_steps(cycles, residue))
     fall = first + (cycles - 1) * study.CYCLE_NS + study.RESET_NS + study.EDGE_NS
     # the last two: az still high at the end of the window, and 20 ns after it falls
     times = [fall + value for value in after] + [stop - 1, stop + 20]
     stages = (1, 2, 3)
-    case = {1: "p", -1: "m"}.get(int(math.copysign(1, residue)) if residue else 0, "z")
+    case = "p" if residue > 0 else "m" if residue < 0 else "z"
     folder = runner.folder(name, "strobe", corner, case)
     names = [f"out{stage}_{index}" for index in range(1, len(times) + 1) for stage in stages]
     figures = runner.run("strobe_time", folder, names, cell=name, corner=corner,
-                         header=study.kit.header(runner.corners[corner]),
+                         header=kit.header(runner.corners[corner]),
                          netlist=runner.netlist(name, folder, corner).name, vdd=vdd, az=az, azb=azb,
                          reset=study.pwl(reset), common_mode=study.pwl(common_mode), half_input=study.pwl(half),
                          initial=runner.initial(name, corner, False), stages=stages, times=times,

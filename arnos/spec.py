@@ -4,6 +4,7 @@ import math
 import tomllib
 from pathlib import Path
 
+from . import study
 from .cells import ROOT
 
 CONVERTER = ("bits", "vref", "bit_cycle_ns", "window_ns", "conversion_ns", "dac_node_f", "first_redundant_mv",
@@ -16,7 +17,7 @@ class SpecError(ValueError):
     pass
 
 
-def _toml(path):
+def read_toml(path):
     try:
         return tomllib.loads(Path(path).read_text())
     except FileNotFoundError:
@@ -40,7 +41,7 @@ def _numbers(table, keys, where):
 def load(path):
     """The specification file and the limits it names, checked."""
     path = Path(path)
-    data = _toml(path)
+    data = read_toml(path)
     where = str(path)
     converter = _numbers(data.get("converter"), CONVERTER, f"{where}: converter")
     if converter["bits"] != int(converter["bits"]):
@@ -55,17 +56,11 @@ def load(path):
     limits_path = data.get("limits")
     if not isinstance(limits_path, str):
         raise SpecError(f"{where}: no limits file named")
-    limits = _toml(ROOT / limits_path)
-    corners = {}
-    for corner in limits.get("corner", []):
-        try:
-            corners[corner["name"]] = {"process": corner["process"], "vdd": float(corner["vdd"]),
-                                       "temp": float(corner["temp"]), "res": corner.get("res", "nom"),
-                                       "cap": corner.get("cap", "nom")}
-        except (KeyError, TypeError, ValueError) as error:
-            raise SpecError(f"{limits_path}: a corner lacks {error}") from None
-    if not corners:
-        raise SpecError(f"{limits_path}: no corners")
+    limits = read_toml(ROOT / limits_path)
+    try:
+        corners = study.corners(ROOT / limits_path)
+    except study.StudyError as error:
+        raise SpecError(str(error)) from None
     rows = {}
     for row in limits.get("spec", []):
         if not isinstance(row.get("name"), str) or not isinstance(row.get("figure"), str):

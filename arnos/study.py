@@ -78,6 +78,22 @@ def pwl(points):
     return " ".join(f"{time:g}n {value:g}" for time, value in points)
 
 
+def cycle_drives(vdd, stop, first, inputs, static_input=0.0):
+    """rst, the strobe times, the common mode and half the differential input of bit cycles from
+    `first` on, each cycle's (common mode, differential input) from `inputs`; the static input
+    is applied when the window ends at `stop`."""
+    reset, strobes = [(0, 0)], []
+    common_mode = [(0, 0), (first, 0)]
+    half = [(0, 0), (stop + 1, 0), (stop + 1 + EDGE_NS, static_input / 2)]
+    for index, (level, differential) in enumerate(inputs):
+        edge = first + index * CYCLE_NS
+        reset += [(edge, 0), (edge + EDGE_NS, vdd), (edge + RESET_NS, vdd), (edge + RESET_NS + EDGE_NS, 0)]
+        strobes.append(edge + RESET_NS + AMPLIFY_NS)
+        common_mode += [(edge + 0.5, common_mode[-1][1]), (edge + 0.5 + INPUT_EDGE_NS, level)]
+        half += [(edge + 0.5, half[-1][1]), (edge + 0.5 + INPUT_EDGE_NS, differential / 2)]
+    return reset, strobes, common_mode, half
+
+
 def phases(vdd, zero_ns, window_ns, windows=1, first_window_ns=None):
     """az high for each window after zero_ns of the zeroing phase, each window one conversion
     after the end of the one before; azb is its non-overlapping complement. The first window
@@ -223,14 +239,7 @@ class Study:
         az, azb, start, stop = phases(vdd, ZERO_NS, window_ns)
         static = stop + SETTLE_NS
         first = static + 10
-        reset, strobes, common_mode, half = [(0, 0)], [], [(0, 0), (first, 0)], [(0, 0), (stop + 1, 0),
-                                                                               (stop + 1 + EDGE_NS, static_input / 2)]
-        for index, (level, differential) in enumerate(inputs):
-            edge = first + index * CYCLE_NS
-            reset += [(edge, 0), (edge + EDGE_NS, vdd), (edge + RESET_NS, vdd), (edge + RESET_NS + EDGE_NS, 0)]
-            strobes.append(edge + RESET_NS + AMPLIFY_NS)
-            common_mode += [(edge + 0.5, common_mode[-1][1]), (edge + 0.5 + INPUT_EDGE_NS, level)]
-            half += [(edge + 0.5, half[-1][1]), (edge + 0.5 + INPUT_EDGE_NS, differential / 2)]
+        reset, strobes, common_mode, half = cycle_drives(vdd, stop, first, inputs, static_input)
         end = first + len(inputs) * CYCLE_NS
         names = ["out_static", "idd"] + [f"strobe{index}" for index in range(1, len(inputs) + 1)]
         figures = self.run(

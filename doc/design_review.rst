@@ -856,26 +856,27 @@ chosen pre-amplifier. Two findings came out of it.
        or four 300 um units for stage 1), in the kit's widest bin, while the gm/ID tables
        and the layout use fingers of 5 um. At ff and 125 C a pfet of L = 1 um carries 23 %
        less current per um at W = 200 um than at W = 5 um, and at tt and 27 C 36 % less,
-       with gm/ID 6 % higher. The study's figures are therefore those of devices that the
-       layout will not draw.
+       with gm/ID 6 % to 7 % higher (tests/test_design_runs.py, in the runs made here). The
+       study's figures are therefore those of devices that the layout will not draw.
      - medium
      - The sizes file can give a stage's finger width (finger = 5), and the templates then
        draw the pair and the auxiliary pair as instances of that width with m = mult = the
        number of fingers. The sizer's netlists will draw fingers throughout, and its sized
        pre-amplifier is run through the study's benches again.
      - tests/test_study.py (the finger rendering); tests/test_design_runs.py, which runs the
-       fingered netlist.
+       fingered netlist and prints the two widths' currents.
      - open until the sizer's netlists exist
    * - G2
      - With every pair drawn as 5 um fingers, the stage model's gains to the outputs of
        stages 1, 2 and 3 agree with the runs within 2 % at tt and ss_cold, but at ff_hot
        the gain to stage 3 is 102 by the model against 139 in the run made here. Stage 1
-       agrees there too; stage 2 carries about 30 % more current in the run than its tail
-       mirror gives the model (its output sits at 0.620 V against 0.481 V). The cause is
+       agrees there too; in a probe made here and not kept, stage 2 carried about 30 % more
+       current than its tail mirror gives the model. The cause is
        the impact-ionisation current of the tail, whose drain sits about 4.2 V from its
        source: a 10-unit tail at ff, 125 C, vsg 1.39 V and vsd 4.23 V reports a channel
        current of 108.1 uA and a substrate current (isub) of 31.5 uA, and its drain passes
-       139.5 uA; at tt and 27 C isub is 4.5 nA. The tables hold the model's channel current,
+       139.5 uA; at tt and 27 C isub is 5.9 nA (tests/test_design_runs.py, in the runs made
+       here). The tables hold the model's channel current,
        as do the direct operating points that check them, so neither sees it.
      - high
      - To be done: the tables carry isub (or the drain's terminal current) beside id, the

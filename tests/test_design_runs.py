@@ -97,3 +97,17 @@ def test_tail_drain_passes_its_impact_ionisation_current(tmp_path, corner, gate,
           f"drain {abs(figures['drain']) * 1e6:.1f} uA")
     assert abs(figures["drain"]) == pytest.approx(figures["channel"] + figures["impact"], rel=1e-3)
     assert share[0] <= figures["impact"] / figures["channel"] <= share[1]
+
+
+@pytest.mark.parametrize("process, temp, vgs, low, high", [("ff", 125.0, 0.8707, 0.15, 0.35), ("tt", 27.0, 1.0, 0.25, 0.45)])
+def test_a_wide_single_device_carries_less_per_um_than_fingers(tmp_path, process, temp, vgs, low, high):
+    """Case G1: a pfet of L = 1 um at the stage-2 bias, drawn as one 200 um device (the kit's widest
+    bin) and as one 5 um finger, as the tables hold it."""
+    found = {}
+    for width in (5.0, 200.0):
+        found[width] = gmid.operating_point(gmid.PFET, process, temp, width, 1.0, vgs, 0.765, 0.0,
+                                            tmp_path / f"w{width:g}")
+    drop = 1 - found[200.0]["id"] / found[5.0]["id"]
+    ratio = (found[200.0]["gm"] / found[200.0]["id"]) / (found[5.0]["gm"] / found[5.0]["id"])
+    print(f"{process} {temp:g} C: {drop * 100:.0f} % less current per um at W = 200 um, gm/ID {ratio:.3f} times")
+    assert low <= drop <= high

@@ -9,7 +9,7 @@ from arnos.cells import ROOT
 PACKAGE = ROOT / "arnos"
 
 # bottom first; a module may import only modules above it in this list
-LAYERS = ["kit", "ngspice", "cells", "enob", "spec", "cellbench", "preamp", "gmid", "pelgrom", "study", "recovery",
+LAYERS = ["kit", "ngspice", "cells", "cellbench", "preamp", "gmid", "pelgrom", "study", "spec", "enob", "recovery",
           "design.operating", "design.stage", "cli"]
 
 

@@ -131,7 +131,7 @@ def test_a_trip_point_just_past_the_row(trip, missed):
 
 
 def test_limit_from_a_missing_or_garbled_file_fails(tmp_path):
-    with pytest.raises(recovery.RecoveryError, match="no limits file"):
+    with pytest.raises(recovery.RecoveryError, match="missing.toml: no such file"):
         recovery.recovery_limit(tmp_path / "missing.toml")
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[[spec]\nname = ")

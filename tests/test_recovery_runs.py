@@ -38,7 +38,7 @@ def test_trip_point_shift_against_the_planted_offset_by_hand(runner):
     base, step = ngspice.run_all([(runner.cycles, (NAME, corner), {"case": "base"}),
                                   (runner.cycles, (NAME, corner), {"case": "step", "static_input": study.STEP_INPUT})],
                                  WORKERS)
-    steady = (step["strobes"][-1] - base["strobes"][-1]) / study.STEP_INPUT
+    steady = study.strobe_gain({"cycles_base": base, "cycles_step": step})
     first = recovery.FirstCycles(runner, NAME)
     plain, share = trip(first, corner, 2, 0, "none", steady)
     planted, _ = trip(first, corner, 2, 0, "s1+1mV", steady)

@@ -70,7 +70,3 @@ def mim(farads_nominal, corner):
     card = kit.mim_card(cap=corner["cap"])
     return farads_nominal * kit.card_value(card, "density", corner["temp"]) / 2e-15
 
-
-def thermal(corner):
-    return 1.380649e-23 * (corner["temp"] + 273.15)
-

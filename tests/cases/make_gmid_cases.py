@@ -8,8 +8,6 @@ import math
 import shutil
 from pathlib import Path
 
-import numpy as np
-
 HERE = Path(__file__).resolve().parent
 DEVICE = "sky130_fd_pr__nfet_g5v0d10v5"
 TEMPERATURES = (-40.0, 27.0, 125.0)
