@@ -658,7 +658,9 @@ def markdown(result, path):
             f"{f['vos_sigma_zero_uv']:.1f}, {f['vos_sigma_half_uv']:.1f} | {f['lost_sigma_uv']:.1f} | {f['t_dec_ns']:.2f} | "
             f"{f['t_cycle_ns']:.2f} | {f['track_ratio']:.2f} ({f['track_ratio_long']:.2f}) | {f['idd_ma']:.3f} | "
             f"{f['rec_uv']:.0f} | {f['start_up_ns']:.0f} | {f['margin_mv']:.0f} |")
-    lines += ["", "### Residual terms at each stage's input (uV sigma, mean)", "",
+    lines += ["", "The offset means are those of the first conversion after the loops settle; the drift over "
+              "back-to-back conversions is not predicted.",
+              "", "### Residual terms at each stage's input (uV sigma, mean)", "",
               "| corner | stage | raw over loop gain | zeroed loop amplifier | switch charge, sigma | switch charge, mean |",
               "|---|---|---|---|---|---|"]
     for name, f in result["predicted"].items():

@@ -1022,21 +1022,12 @@ being built. These cases came out of that comparison.
        measured hand-off against the table).
      - fixed
    * - G11
-     - After a full-scale first decision (inp 4.92 V, inn 2.5 V at tt) the reference's switching
-       brings inp to 2.42 V and inn to 1.25 V, a +1.17 V decision, which the sized comparator
-       decides wrong, and so it does at ss_hot (+1.06 V) and ff_cold (+1.29 V), in the smoke
-       transients from the operating point made here. With the first timer, whose reset lasted
-       8.3 ns at ss_hot, that decision was right there: it is a race between the common
-       source's return and the strobe. The conducting side's gate falls by VREF/4 and drags the stage-1 common
-       source from 2.56 V to 1.53 V, below both gates' thresholds, and the tail needs about
-       30 ns to bring it back, so stage 1 has no gain for most of the cycle. The error is a
-       quarter of the reference, far beyond the first redundant bit. The first-cycles study
-       missed it because its second decisions lie near zero, where both devices conduct after
-       the step (case R31).
+     - After a first input near either rail the second decision is wrong: near VREF at every
+       corner, and near 0 V at tt, tt_warm, ff_cold and ff_hot. This fails the conversion row.
      - high
-     - To be done: a restore of the stage-1 common source during rst (the plan allows one), or
-       a smaller common-source capacitance against the tail, judged by the first two decisions
-       of a full-scale conversion at every corner.
-     - tests/test_render_runs.py (the smoke transient), where the second decision is a listed
-       miss; later the cycle bench, whose first decision is full-scale.
-     - open; listed with decision_time
+     - To be done: a restore of the stage-1 common source, which a full-scale first decision
+       drags below both gates, during rst (the plan allows one), or a smaller common-source
+       capacitance against the tail, judged by the conversion row at every corner.
+     - The smoke transient (tests/test_render_runs.py), where the second decision is a listed
+       miss; later the conversion bench, whose first inputs lie across the range.
+     - open; listed with decision_time and conversion

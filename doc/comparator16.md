@@ -71,10 +71,15 @@ made here on 2026-12-20) the second decision is wrong too (+1.06 V and
 +1.29 V), every other decision is right, rst lasts 5.31 and 2.71 ns and the decision times are
 27.76 to 27.77 ns and 27.56 to 27.58 ns.
 
+The smoke transient's input is one case of a wider fault. The second decision is wrong after a
+first input near either rail: near VREF at every corner, and near 0 V at tt, tt_warm, ff_cold
+and ff_hot. This fails the conversion row. No bench of the project runs these conversions yet.
+
 ## Open
 
 - The devices carry no junction areas or perimeters and the n-wells no diodes yet (design
   review case R24), so schematic and extracted figures do not yet compare like with like.
 - The first cells (latch, stage-1 pair) and their layouts are still made from
   spec/comparator16_cells.toml, not from the sizing.
-- The second decision after a full-scale first decision is wrong (design review case G11).
+- The second decision is wrong after a first input near either rail, at the corners given
+  under Smoke transient (design review case G11). This fails the conversion row.

@@ -34,6 +34,8 @@
 | ff_hot | 39.5 | 33.9 | 34.3, 19.5 | 138, 743 | -34.5, -35.0 | 22.4, 22.8 | 4.7 | 27.75 | 31.36 | 1.17 (1.20) | 0.565 | 939 | 2163 | 260 |
 | tt_warm | 32.8 | 28.9 | 27.6, 17.6 | 217, 1227 | -16.7, -17.4 | 10.7, 11.6 | 4.5 | 27.74 | 31.73 | 1.10 (1.12) | 0.500 | 901 | 1921 | 235 |
 
+The offset means are those of the first conversion after the loops settle; the drift over back-to-back conversions is not predicted.
+
 ### Residual terms at each stage's input (uV sigma, mean)
 
 | corner | stage | raw over loop gain | zeroed loop amplifier | switch charge, sigma | switch charge, mean |

@@ -93,7 +93,7 @@ change only the poles and the stored terms. The budgets, all at every corner:
 | latch noise over the gain | 5 uV |
 | total noise | 46 uV |
 | offset sigma at 0 V and VREF/2 | 30.6 uV, the sigma for which 120 samples about 35 uV lie within 150 uV with 99 % |
-| offset mean, static and at the strobe | 35 uV |
+| offset mean, static and at the strobe | 35 uV. The offset means are those of the first conversion after the loops settle; the drift over back-to-back conversions is not predicted. |
 | correction lost between 0 V and VREF/2 | 20 uV sigma |
 | gain at the strobe through stage 4 | 500 |
 | start-up | 5 us, and every loop under 420 ns |
